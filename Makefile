@@ -14,6 +14,8 @@ help:
 	@echo "make test                            measurement tests"
 	@echo "make check                           tests, then signoff run on every configuration"
 	@echo "make devices                         device study at every corner and at 0, 27 and 70 C"
+	@echo "make layout                          GDS of the drawn core into build/gds (make layout-png: doc/plots/core.png)"
+	@echo "make crossings                       block benches at the crossings of the ranges, outside CI"
 
 sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: unknown bench '$(BENCH)'; one of: $(BENCHES)" >&2; exit 2;; esac
@@ -26,7 +28,7 @@ run:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
@@ -44,3 +46,24 @@ plots:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+.PHONY: layout layout-png
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := st_dc ring_load follower_dc varactor_cv ndbb_dc pdbb_dc ls_edge mid
+.PHONY: crossings
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -h "^$$bench $$corner" build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no figures"; status=1; }; \
+	done; done; exit $$status

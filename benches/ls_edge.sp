@@ -1,74 +1,87 @@
-gridos level shifter and enable buffer: edges, power, static current, VDDH ripple
+gridos level shifter and enable buffer: edges, power, static current, crowbar, VDDH ripple
+* Starts at the operating point with INA low and INB high in every shifter copy (X low, OUT low),
+* the NDBB enabled, and EN low (D) or high (E) for the enable buffers.
 .param vcore=0.35
-.param per=714.3n thi=357.1n tedge=20n tshort=71.4n
-.param trip=25n vrip=0.1 rsrc=10
+.param tedge=20n vrip=0.1 rsrc=10
 
-* Copies: A a clean 50 % clock, then parked high and low; B the same clock with VDDH
-* ripple; C at 10 % duty; D the enable buffer on the rippled rail; E the enable buffer on
-* clean rails. INA and INB of each shifter come from two core inverters fed by
-* complementary pulses with 20 ns edges, and every shifter drives a dfrtp_1 clock pin
-* (D and RESET_B tied high) plus 10 fF.
+* Copies: A a 50 % clock on a clean rail, then parked high and low; B the 50 % clock with VDDH
+* ripple; C the ring's short pulse (INA high 10 % of the period) on a clean rail; F the short pulse
+* with ripple; G the 50 % clock with both inputs high for a fifth of the period around each edge,
+* as a slow ring edge leaves them; D the enable buffer on the rippled rail; E the enable buffer
+* on clean rails. The
+* clock runs at the ring's planned frequency for the corner's temperature (0.5 MHz at 0 C, 1.7 MHz
+* at 27 C, 4 MHz at 70 C); the control section sets the sources. Every shifter is driven by two
+* core inverters, loaded by a dfrtp_1 clock pin (D and RESET_B high) and 10 fF, and has 1 fF of
+* wire on each inner net.
 vdl vdl 0 {vcore}
 
-.subckt coreinv in out vdl
-* Core inverter standing in for the ring's output buffers, with both wells at the forward
-* end of the DBB range, so it drives 20 nA or more at every corner. nfet_01v8 W=1 sinks only
-* 0.4 nA at 0.35 V (tt); an lvt pull-up at L = 0.35 leaks so much at VSG = 0 (fs) that the
-* low level stays at 0.17 V, so it is drawn at L = 1.
-xp out in vdl 0 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xn out in 0 vdl sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* VBN from the NDBB, into the core p-well (the junction of an off NMOS with the well's area)
+xdbb vdl 0 0 vbn gridos_ndbb
+xwell vdl vdl vdl vbn sky130_fd_pr__nfet_01v8 w=1 l=1 as=82 ad=82 ps=40 pd=40
+
+.subckt coreinv in out vdl vbn
+* Stand-in for the ring's output pair, NMOS on VBN and PMOS at the forward end of the VBP range.
+* Sized for edges near 50 ns into one shifter input (about 14 fF) at ss, 0 C; 5 to 40 ns elsewhere.
+xp out in vdl 0 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xn out in 0 vbn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 .ends coreinv
 
-* A: six periods, then parked high for 2 us and low for 2 us
+* A: clock pulses (the control section sets their number), then parked high, then low
 vha vha 0 {vdd}
-vsa sa 0 pwl(0 0 100n 0 {100n+tedge} {vcore}
-+ {100n+thi} {vcore} {100n+thi+tedge} 0 {100n+per} 0 {100n+per+tedge} {vcore}
-+ {100n+per+thi} {vcore} {100n+per+thi+tedge} 0 {100n+2*per} 0 {100n+2*per+tedge} {vcore}
-+ {100n+2*per+thi} {vcore} {100n+2*per+thi+tedge} 0 {100n+3*per} 0 {100n+3*per+tedge} {vcore}
-+ {100n+3*per+thi} {vcore} {100n+3*per+thi+tedge} 0 {100n+4*per} 0 {100n+4*per+tedge} {vcore}
-+ {100n+4*per+thi} {vcore} {100n+4*per+thi+tedge} 0 {100n+5*per} 0 {100n+5*per+tedge} {vcore}
-+ {100n+5*per+thi} {vcore} {100n+5*per+thi+tedge} 0 {100n+6*per} 0 {100n+6*per+tedge} {vcore}
-+ {100n+6*per+2u} {vcore} {100n+6*per+2u+tedge} 0)
-vsab sab 0 pwl(0 {vcore} 100n {vcore} {100n+tedge} 0
-+ {100n+thi} 0 {100n+thi+tedge} {vcore} {100n+per} {vcore} {100n+per+tedge} 0
-+ {100n+per+thi} 0 {100n+per+thi+tedge} {vcore} {100n+2*per} {vcore} {100n+2*per+tedge} 0
-+ {100n+2*per+thi} 0 {100n+2*per+thi+tedge} {vcore} {100n+3*per} {vcore} {100n+3*per+tedge} 0
-+ {100n+3*per+thi} 0 {100n+3*per+thi+tedge} {vcore} {100n+4*per} {vcore} {100n+4*per+tedge} 0
-+ {100n+4*per+thi} 0 {100n+4*per+thi+tedge} {vcore} {100n+5*per} {vcore} {100n+5*per+tedge} 0
-+ {100n+5*per+thi} 0 {100n+5*per+thi+tedge} {vcore} {100n+6*per} {vcore} {100n+6*per+tedge} 0
-+ {100n+6*per+2u} 0 {100n+6*per+2u+tedge} {vcore})
-xda1 sa inba vdl coreinv
-xda2 sab ina vdl coreinv
-xlsa vha 0 ina inba outa gridos_ls
+vsa sa1 0 pulse(0 {vcore} 100n {tedge} {tedge} 274n 588n 6)
+vpa sa sa1 pulse(0 {vcore} 3.6u {tedge} {tedge} 3u 10u 1)
+vsab sab1 0 pulse({vcore} 0 100n {tedge} {tedge} 274n 588n 6)
+vpab sab sab1 pulse(0 {-vcore} 3.6u {tedge} {tedge} 3u 10u 1)
+xda1 sa inba vdl vbn coreinv
+xda2 sab ina vdl vbn coreinv
+xlsa vha 0 ina inba outa vbn gridos_ls
 X_ffa outa vha vha 0 0 vha vha qa sky130_fd_sc_hd__dfrtp_1
 cla outa 0 10f
-.ic v(xlsa.q)=0 v(xlsa.qb)={vdd}
 
 * B: 50 % clock with 100 mV pp, 20 MHz square ripple (1 ns edges) on VDDH through rsrc
-vrb rb 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n {trip-1n} {2*trip})
+vrb rb 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n 24n 50n)
 rb rb vhb {rsrc}
-vsb sb 0 pulse(0 {vcore} 100n {tedge} {tedge} {thi-tedge} {per})
-vsbb sbb 0 pulse({vcore} 0 100n {tedge} {tedge} {thi-tedge} {per})
-xdb1 sb inbb vdl coreinv
-xdb2 sbb inb vdl coreinv
-xlsb vhb 0 inb inbb outb gridos_ls
+vsb sb 0 pulse(0 {vcore} 100n {tedge} {tedge} 274n 588n)
+vsbb sbb 0 pulse({vcore} 0 100n {tedge} {tedge} 274n 588n)
+xdb1 sb inbb vdl vbn coreinv
+xdb2 sbb inb vdl vbn coreinv
+xlsb vhb 0 inb inbb outb vbn gridos_ls
 X_ffb outb vhb vhb 0 0 vhb vhb qb sky130_fd_sc_hd__dfrtp_1
 clb outb 0 10f
-.ic v(xlsb.q)=0 v(xlsb.qb)={vdd}
 
-* C: 10 % duty, clean rail
+* C: short pulse, clean rail
 vhc vhc 0 {vdd}
-vsc sc 0 pulse(0 {vcore} 100n {tedge} {tedge} {tshort-tedge} {per})
-vscb scb 0 pulse({vcore} 0 100n {tedge} {tedge} {tshort-tedge} {per})
-xdc1 sc inbc vdl coreinv
-xdc2 scb inc vdl coreinv
-xlsc vhc 0 inc inbc outc gridos_ls
+vsc sc 0 pulse(0 {vcore} 100n {tedge} {tedge} 39n 588n)
+vscb scb 0 pulse({vcore} 0 100n {tedge} {tedge} 39n 588n)
+xdc1 sc inbc vdl vbn coreinv
+xdc2 scb inc vdl vbn coreinv
+xlsc vhc 0 inc inbc outc vbn gridos_ls
 X_ffc outc vhc vhc 0 0 vhc vhc qc sky130_fd_sc_hd__dfrtp_1
 clc outc 0 10f
-.ic v(xlsc.q)=0 v(xlsc.qb)={vdd}
+
+* F: short pulse with ripple
+vrf rf 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n 24n 50n)
+rf rf vhf {rsrc}
+vsf sf 0 pulse(0 {vcore} 100n {tedge} {tedge} 39n 588n)
+vsfb sfb 0 pulse({vcore} 0 100n {tedge} {tedge} 39n 588n)
+xdf1 sf inbf vdl vbn coreinv
+xdf2 sfb inf vdl vbn coreinv
+xlsf vhf 0 inf inbf outf vbn gridos_ls
+X_fff outf vhf vhf 0 0 vhf vhf qf sky130_fd_sc_hd__dfrtp_1
+clf outf 0 10f
+
+* G: both inputs high around each edge, clean rail
+vhg vhg 0 {vdd}
+vsg sg 0 pulse(0 {vcore} 159n {tedge} {tedge} 156n 588n)
+vsgb sgb 0 pulse({vcore} 0 100n {tedge} {tedge} 274n 588n)
+xdg1 sg inbg vdl vbn coreinv
+xdg2 sgb ing vdl vbn coreinv
+xlsg vhg 0 ing inbg outg vbn gridos_ls
+X_ffg outg vhg vhg 0 0 vhg vhg qg sky130_fd_sc_hd__dfrtp_1
+clg outg 0 10f
 
 * D: enable buffer on its own rippled rail, EN from a kit inverter on that rail
-vrd rd 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n {trip-1n} {2*trip})
+vrd rd 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n 24n 50n)
 rd rd vhd {rsrc}
 vld vld 0 {vcore}
 vend end 0 pwl(0 0 3u 0 3.02u {vdd})
@@ -87,95 +100,276 @@ celbe enbe 0 5f
 celle enle 0 25f
 celke enlbe 0 10f
 
-* wire loads, 1 fF on every net of the level shifters
+* wire loads, 1 fF on the inputs and on every inner net of each shifter
 cwa1 ina 0 1f
 cwa2 inba 0 1f
-cwa3 xlsa.d1 0 1f
-cwa4 xlsa.d2 0 1f
+cwa3 xlsa.a 0 1f
+cwa4 xlsa.m 0 1f
 cwa5 xlsa.x 0 1f
-cwa6 xlsa.xb 0 1f
-cwa7 xlsa.q 0 1f
-cwa8 xlsa.qb 0 1f
+cwa6 xlsa.s 0 1f
+cwa7 xlsa.ps 0 1f
+cwa8 xlsa.ns 0 1f
+cwa9 xlsa.t 0 1f
+cwa10 xlsa.u 0 1f
 cwb1 inb 0 1f
 cwb2 inbb 0 1f
-cwb3 xlsb.d1 0 1f
-cwb4 xlsb.d2 0 1f
+cwb3 xlsb.a 0 1f
+cwb4 xlsb.m 0 1f
 cwb5 xlsb.x 0 1f
-cwb6 xlsb.xb 0 1f
-cwb7 xlsb.q 0 1f
-cwb8 xlsb.qb 0 1f
+cwb6 xlsb.s 0 1f
+cwb7 xlsb.ps 0 1f
+cwb8 xlsb.ns 0 1f
+cwb9 xlsb.t 0 1f
+cwb10 xlsb.u 0 1f
 cwc1 inc 0 1f
 cwc2 inbc 0 1f
-cwc3 xlsc.d1 0 1f
-cwc4 xlsc.d2 0 1f
+cwc3 xlsc.a 0 1f
+cwc4 xlsc.m 0 1f
 cwc5 xlsc.x 0 1f
-cwc6 xlsc.xb 0 1f
-cwc7 xlsc.q 0 1f
-cwc8 xlsc.qb 0 1f
+cwc6 xlsc.s 0 1f
+cwc7 xlsc.ps 0 1f
+cwc8 xlsc.ns 0 1f
+cwc9 xlsc.t 0 1f
+cwc10 xlsc.u 0 1f
+cwf1 inf 0 1f
+cwf2 inbf 0 1f
+cwf3 xlsf.a 0 1f
+cwf4 xlsf.m 0 1f
+cwf5 xlsf.x 0 1f
+cwf6 xlsf.s 0 1f
+cwf7 xlsf.ps 0 1f
+cwf8 xlsf.ns 0 1f
+cwf9 xlsf.t 0 1f
+cwf10 xlsf.u 0 1f
+cwg1 ing 0 1f
+cwg2 inbg 0 1f
+cwg3 xlsg.a 0 1f
+cwg4 xlsg.m 0 1f
+cwg5 xlsg.x 0 1f
+cwg6 xlsg.s 0 1f
+cwg7 xlsg.ps 0 1f
+cwg8 xlsg.ns 0 1f
+cwg9 xlsg.t 0 1f
+cwg10 xlsg.u 0 1f
 
 .control
-save v(vdl) v(ina) v(inba) v(outa) v(vha) i(vha) v(inb) v(outb) v(inc) v(outc)
+* clock for the corner: the ring's planned frequency at this temperature
+let fclk = 1.7e6
+if $temp < 10
+  let fclk = 0.5e6
+end
+if $temp > 50
+  let fclk = 4e6
+end
+let per = 1/fclk
+let vc = @vdl[dc]
+let t0 = 100n
+let te = 20n
+let thi = per/2 - te
+let tsh = per/10 - te
+let tpark = t0 + 6*per
+let tpk = 3u
+let tend = tpark + 2*tpk
+if tend < t0 + 15*per
+  let tend = t0 + 15*per
+end
+if tend < 8.6u
+  let tend = 8.6u
+end
+let mvc = -vc
+let tov = per/5
+let tg0 = t0 + tov
+let tghi = per/2 - 2*tov - te
+alter @vsa[pulse] = [ 0 $&vc $&t0 $&te $&te $&thi $&per 6 ]
+alter @vsab[pulse] = [ $&vc 0 $&t0 $&te $&te $&thi $&per 6 ]
+alter @vpa[pulse] = [ 0 $&vc $&tpark $&te $&te $&tpk 1 1 ]
+alter @vpab[pulse] = [ 0 $&mvc $&tpark $&te $&te $&tpk 1 1 ]
+alter @vsb[pulse] = [ 0 $&vc $&t0 $&te $&te $&thi $&per ]
+alter @vsbb[pulse] = [ $&vc 0 $&t0 $&te $&te $&thi $&per ]
+alter @vsc[pulse] = [ 0 $&vc $&t0 $&te $&te $&tsh $&per ]
+alter @vscb[pulse] = [ $&vc 0 $&t0 $&te $&te $&tsh $&per ]
+alter @vsf[pulse] = [ 0 $&vc $&t0 $&te $&te $&tsh $&per ]
+alter @vsfb[pulse] = [ $&vc 0 $&t0 $&te $&te $&tsh $&per ]
+alter @vsg[pulse] = [ 0 $&vc $&tg0 $&te $&te $&tghi $&per ]
+alter @vsgb[pulse] = [ $&vc 0 $&t0 $&te $&te $&thi $&per ]
+
+save v(vdl) v(vbn) v(ina) v(inba) v(outa) v(vha) i(vha) v(xlsa.x) v(xlsa.s)
+save v(inb) v(outb) v(vhb) v(inc) v(outc) v(inf) v(outf) v(vhf) v(ing) v(outg)
 save v(enb) v(enl) v(enlb) i(vhe) i(vle)
-tran 0.2n 8.5u
+save @m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlsa.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xlsa.xmna.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlsa.xmpx.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlsa.xmnx.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlsa.xp1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xlsa.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlsa.xp2.msky130_fd_pr__pfet_01v8[id] @m.xlsa.xn2.msky130_fd_pr__nfet_01v8[id]
+save @m.xlsa.xp3.msky130_fd_pr__pfet_01v8[id] @m.xlsa.xn3.msky130_fd_pr__nfet_01v8[id]
+save @m.xlsa.xpo.msky130_fd_pr__pfet_01v8[id] @m.xlsa.xno.msky130_fd_pr__nfet_01v8[id]
+* maximum step 0.5 ns: at 0.05 ns the edge counts are the same and the delays move under 1 ns
+let tmax = 0.5n
+tran $&tmax $&tend 0 $&tmax
+
+* sentinels: a failed measure keeps the old value
+let trin = -1
+let tfin = -1
+let trout = -1
+let tfout = -1
+let tin10 = -1
+let tin90 = -1
+let vmp = -1
+let vmm = -1
+let vbnavg = -1
+let vhi = -99
+let vlo = -99
+let ia = 99
+let qcr = -99
+let qcf = -99
+let ihi = 99
+let ilo = 99
+let park_high_v = -99
+let park_low_v = -99
 let vh = v(vha)[0]
 let half = vh/2
-let vm = v(vdl)[0]/2
+let vm = vc/2
+let fkhz = fclk/1e3
 
 * A: delays in the fourth period, from the input that causes each edge (INA rising for the
 * rising edge, INB rising for the falling edge), both crossing VDDL/2
-let t0 = 100n + 3*714.3n - 10n
-meas tran trin when v(ina)=$&vm rise=1 td=$&t0
-meas tran tfin when v(inba)=$&vm rise=1 td=$&t0
+let tw = t0 + 3*per - te
+meas tran trin when v(ina)=$&vm rise=1 td=$&tw
+meas tran tfin when v(inba)=$&vm rise=1 td=$&tw
 meas tran trout when v(outa)=$&half rise=1 td=$&trin
 meas tran tfout when v(outa)=$&half fall=1 td=$&tfin
+let v10 = 0.1*vc
+let v90 = 0.9*vc
+meas tran tin10 when v(ina)=$&v10 rise=1 td=$&tw
+meas tran tin90 when v(ina)=$&v90 rise=1 td=$&tw
+meas tran vmp find v(xlsa.x) when v(xlsa.s)=$&half fall=1 td=$&trin
+meas tran vmm find v(xlsa.x) when v(xlsa.s)=$&half rise=1 td=$&tfin
+meas tran vbnavg avg v(vbn) from=$&t0 to=$&tend
+if trin < 0 or tfin < 0 or trout < 0 or tfout < 0 or tin10 < 0 or tin90 < 0 or vmp < 0 or vmm < 0 or vbnavg < 0
+  echo "Error: an edge of copy A was not found"
+  quit 1
+end
+if trout > tfin or tfout > trin + per
+  echo "Error: copy A's output missed an edge in the fourth period"
+  quit 1
+end
 let delay_rise_ns = (trout - trin)*1e9
 let delay_fall_ns = (tfout - tfin)*1e9
-let thm = trout + 100n
-let tlm = tfout + 100n
-meas tran vhi find v(outa) at=$&thm
-meas tran vlo find v(outa) at=$&tlm
+let input_edge_ns = (tin90 - tin10)*1e9
+let hysteresis_mv = (vmp - vmm)*1e3
+let vm_plus_v = vmp
+let vm_minus_v = vmm
+let vbn_mv = vbnavg*1e3
+let tn = trin + per
+let th1 = (trout + tfin)/2
+let tl1 = (tfout + tn)/2
+meas tran vhi avg v(outa) from=$&th1 to=$&tfin
+meas tran vlo avg v(outa) from=$&tl1 to=$&tn
 let swing_pct = 100*(vhi - vlo)/vh
 
-* A: VDDH power over periods 2 to 5, level shifter and flip-flop
-meas tran ia avg i(vha) from=814.3n to=3671.5n
+* A: VDDH power over periods 2 to 5, shifter and flip-flop
+let tp1 = t0 + per
+let tp2 = t0 + 5*per
+meas tran ia avg i(vha) from=$&tp1 to=$&tp2
 let power_nw = -ia*vh*1e9
 
-* A: static current over the last 0.5 us of each 2 us park, and the parked output levels
-meas tran ihi avg i(vha) from=5.886u to=6.386u
-meas tran ilo avg i(vha) from=7.886u to=8.386u
-meas tran park_high_v find v(outa) at=6.386u
-meas tran park_low_v find v(outa) at=8.386u
+* A: crowbar charge, the current that a node's pull-up and pull-down pass together, summed over
+* the Wilson's two nodes and the four stages, in the half periods of the fourth period
+let ipa = abs(@m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xlsa.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ina_ = abs(@m.xlsa.xmna.msky130_fd_pr__nfet_01v8_lvt[id])
+let ipx = abs(@m.xlsa.xmpx.msky130_fd_pr__pfet_01v8_lvt[id])
+let inx = abs(@m.xlsa.xmnx.msky130_fd_pr__nfet_01v8_lvt[id])
+let ip1 = abs(@m.xlsa.xp1.msky130_fd_pr__pfet_01v8_hvt[id])
+let in1 = abs(@m.xlsa.xn1.msky130_fd_pr__nfet_01v8_lvt[id])
+let ip2 = abs(@m.xlsa.xp2.msky130_fd_pr__pfet_01v8[id])
+let in2 = abs(@m.xlsa.xn2.msky130_fd_pr__nfet_01v8[id])
+let ip3 = abs(@m.xlsa.xp3.msky130_fd_pr__pfet_01v8[id])
+let in3 = abs(@m.xlsa.xn3.msky130_fd_pr__nfet_01v8[id])
+let ipo = abs(@m.xlsa.xpo.msky130_fd_pr__pfet_01v8[id])
+let ino = abs(@m.xlsa.xno.msky130_fd_pr__nfet_01v8[id])
+let cbw = (ipa + ina_ - abs(ipa - ina_))/2 + (ipx + inx - abs(ipx - inx))/2
+let cbs = (ip1 + in1 - abs(ip1 - in1))/2 + (ip2 + in2 - abs(ip2 - in2))/2
+let cbo = (ip3 + in3 - abs(ip3 - in3))/2 + (ipo + ino - abs(ipo - ino))/2
+let cb = cbw + cbs + cbo
+let tc0 = t0 + 3*per
+let tc1 = tc0 + per/2
+let tc2 = tc0 + per
+meas tran qcr integ cb from=$&tc0 to=$&tc1
+meas tran qcf integ cb from=$&tc1 to=$&tc2
+let crowbar_rise_fc = qcr*1e15
+let crowbar_fall_fc = qcf*1e15
+let crowbar_fc = crowbar_rise_fc
+if crowbar_fall_fc > crowbar_rise_fc
+  let crowbar_fc = crowbar_fall_fc
+end
+
+* A: static current over the last 1 us of each park, and the parked output levels
+let ts1 = tpark + tpk - 1u
+let ts2 = tpark + tpk
+let ts3 = tend - 1u
+meas tran ihi avg i(vha) from=$&ts1 to=$&ts2
+meas tran ilo avg i(vha) from=$&ts3 to=$&tend
+meas tran park_high_v find v(outa) at=$&ts2
+let ts4 = tend - 10n
+meas tran park_low_v find v(outa) at=$&ts4
+if vhi < -50 or vlo < -50 or ia > 50 or qcr < -50 or qcf < -50 or ihi > 50 or ilo > 50 or park_high_v < -50 or park_low_v < -50
+  echo "Error: a level, power, crowbar or park figure of copy A was not measured"
+  quit 1
+end
 let static_high_na = -ihi*1e9
 let static_low_na = -ilo*1e9
 let static_na = static_high_na
 if static_low_na > static_high_na
   let static_na = static_low_na
 end
-print delay_rise_ns delay_fall_ns swing_pct power_nw static_high_na static_low_na static_na park_high_v park_low_v
+print fkhz vbn_mv input_edge_ns delay_rise_ns delay_fall_ns swing_pct power_nw
+print crowbar_rise_fc crowbar_fall_fc crowbar_fc vm_plus_v vm_minus_v hysteresis_mv
+print static_high_na static_low_na static_na park_high_v park_low_v
 
-* B (ripple) and C (10 % duty): rising crossings between the mid-low points of periods 2
-* and 11, where the source schedules 9 rising edges. The errors count the output against
-* those 9, so an input edge lost in the driver fails as loudly as one lost in the shifter.
-* The input check counts falling crossings of 0.25 VDDL, one per period: the shifter's
-* Miller kick can recross mid-rail on a slow input edge.
+* B, C, F, G: output crossings of half the local rail between the mid-low points of periods 2 and
+* 14, where the source schedules 12 rising and 12 falling edges; an error is any crossing more
+* or less. The input check counts crossings of 0.8 VDDL on INA the same way, so that a runt
+* input pulse from the stand-in is reported as an input fault and not as the shifter's.
 let n = length(time)
-let tw = time[1,n-1]
-let winb = (tw ge 1.35u) * (tw le 7.78u)
-let winc = (tw ge 1.21u) * (tw le 7.64u)
-let ob = v(outb) gt $&half
-let vq = 0.5*vm
-let ib = v(inb) lt $&vq
+let tw1 = t0 + per + per*0.75
+let tw2 = tw1 + 12*per
+let tt = time[1,n-1]
+let win = (tt ge tw1) * (tt le tw2)
+let ob = (v(outb) - 0.5*v(vhb)) gt 0
 let oc = v(outc) gt $&half
-let ic = v(inc) lt $&vq
-let nob = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * winb) * (n-1)
-let nib = mean(((ib[1,n-1] - ib[0,n-2]) gt 0.5) * winb) * (n-1)
-let noc = mean(((oc[1,n-1] - oc[0,n-2]) gt 0.5) * winc) * (n-1)
-let nic = mean(((ic[1,n-1] - ic[0,n-2]) gt 0.5) * winc) * (n-1)
-let edge_errors = nob - 9
-let input_edge_errors = nib - 9
-let short_edge_errors = noc - 9
-let short_input_edge_errors = nic - 9
-print edge_errors input_edge_errors short_edge_errors short_input_edge_errors
+let of = (v(outf) - 0.5*v(vhf)) gt 0
+let og = v(outg) gt $&half
+let vq = 0.8*vc
+let ib = v(inb) gt $&vq
+let ic = v(inc) gt $&vq
+let if_ = v(inf) gt $&vq
+let ig = v(ing) gt $&vq
+let dob = ob[1,n-1] - ob[0,n-2]
+let doc = oc[1,n-1] - oc[0,n-2]
+let dof = of[1,n-1] - of[0,n-2]
+let dog = og[1,n-1] - og[0,n-2]
+let dib = ib[1,n-1] - ib[0,n-2]
+let dic = ic[1,n-1] - ic[0,n-2]
+let dif = if_[1,n-1] - if_[0,n-2]
+let dig = ig[1,n-1] - ig[0,n-2]
+let nrb = floor(mean((dob gt 0.5) * win)*length(win) + 0.5)
+let nfb = floor(mean((dob lt -0.5) * win)*length(win) + 0.5)
+let nrc = floor(mean((doc gt 0.5) * win)*length(win) + 0.5)
+let nfc = floor(mean((doc lt -0.5) * win)*length(win) + 0.5)
+let nrf = floor(mean((dof gt 0.5) * win)*length(win) + 0.5)
+let nff = floor(mean((dof lt -0.5) * win)*length(win) + 0.5)
+let nrg = floor(mean((dog gt 0.5) * win)*length(win) + 0.5)
+let nfg = floor(mean((dog lt -0.5) * win)*length(win) + 0.5)
+let nib = floor(mean((dib gt 0.5) * win)*length(win) + mean((dib lt -0.5) * win)*length(win) + 0.5)
+let nic = floor(mean((dic gt 0.5) * win)*length(win) + mean((dic lt -0.5) * win)*length(win) + 0.5)
+let nif = floor(mean((dif gt 0.5) * win)*length(win) + mean((dif lt -0.5) * win)*length(win) + 0.5)
+let nig = floor(mean((dig gt 0.5) * win)*length(win) + mean((dig lt -0.5) * win)*length(win) + 0.5)
+let edge_errors = abs(nrb - 12) + abs(nfb - 12)
+let short_edge_errors = abs(nrc - 12) + abs(nfc - 12)
+let ripple_short_edge_errors = abs(nrf - 12) + abs(nff - 12)
+let overlap_edge_errors = abs(nrg - 12) + abs(nfg - 12)
+let input_edge_errors = abs(nib - 24) + abs(nic - 24) + abs(nif - 24) + abs(nig - 24)
+print edge_errors short_edge_errors ripple_short_edge_errors overlap_edge_errors input_edge_errors
 
 * D: enable levels averaged over ten ripple periods with EN high, then low, and the ripple
 * left on the core-rail outputs; E: leakage on clean rails in both states

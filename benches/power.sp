@@ -1,5 +1,5 @@
 gridos power: both rails, both input ends, enabled over whole periods and disabled
-* e0 and e9 run enabled from their operating point (kicked); d0 and d9 sit disabled.
+* e0 and e9 run enabled from their operating point with OUTA held at VSS; d0 and d9 sit disabled.
 * Each converter has its own rail sources, so every supply current is its own.
 .param vcore=0.35
 .include $ROOT/cells/gridos.spice
@@ -40,7 +40,7 @@ cqe9 qe9 0 1f
 cqd0 qd0 0 1f
 cqd9 qd9 0 1f
 
-.ic v(xe0.outa)={vcore} v(xe9.outa)={vcore}
+.ic v(xe0.outa)=0 v(xe9.outa)=0
 .control
 tran 2n 22u
 * instantaneous power of each rail

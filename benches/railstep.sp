@@ -21,9 +21,32 @@ cfouth fouth 0 10f
 cql ql 0 1f
 cqh qh 0 1f
 
-.ic v(xl.outa)={vcore} v(xh.outa)={vcore}
+.ic v(xl.outa)=0 v(xh.outa)=0
 .control
-tran 2n 22u
+* run in 2 us pieces until both outputs have 14 rising edges after the first 16 us (the
+* generators settle from their operating point under the ring's load), at most 60 us
+let piece = 2u
+let tnext = piece
+let enough = -1
+stop when time > $&tnext
+tran 2n 60u
+while enough < 0
+  let enough_l = -1
+  meas tran enough_l when v(foutl)=0.9 rise=14 td=16u
+  meas tran enough when v(fouth)=0.9 rise=14 td=16u
+  let tlast = time[length(time) - 1]
+  if enough_l < 0
+    let enough = -1
+  end
+  if enough < 0 and tlast < 59.9u
+    delete all
+    let tnext = tnext + piece
+    stop when time > $&tnext
+    resume
+  else
+    let enough = 1
+  end
+end
 wrdata railstep_low.txt v(foutl)
 wrdata railstep_high.txt v(fouth)
 .endc

@@ -1,6 +1,8 @@
 gridos ring_load: the ring on the real varactor pair and follower, both input ends
-* Frequency, OUTA's extremes, and the ripple and mean shift of VCTRL under the ring's drive.
-* A third follower with its varactors held still gives the static VCTRL to compare with.
+* Starts from the operating point, enabled, with OUTA at VSS so each ring starts a ramp, and
+* ends once both rings have eight periods.
+* Prints frequency, the shares of the period, OUTA's top, the timing NMOS's drain headroom,
+* and the ripple and mean shift of VCTRL against a follower whose varactors are held still.
 .param vcore=0.35
 .include $ROOT/cells/wires.spice
 
@@ -18,61 +20,115 @@ rsensors sensor0 vins 100k
 * input end 0
 xf0 vddh 0 vin0 en vctrl0 gridos_follower
 xv0 outa0 outb0 vctrl0 gridos_varactor
-xr0 vddl 0 vbn vbp enl outa0 outb0 sx0 sy0 gridos_ring
+xr0 vddl 0 vbn vbp enl enlb outa0 outb0 sp0 sn0 gridos_ring
 * input end 0.9 V
 xf9 vddh 0 vin9 en vctrl9 gridos_follower
 xv9 outa9 outb9 vctrl9 gridos_varactor
-xr9 vddl 0 vbn vbp enl outa9 outb9 sx9 sy9 gridos_ring
-* static reference at input 0: varactor gates held at the ring's mean levels
+xr9 vddl 0 vbn vbp enl enlb outa9 outb9 sp9 sn9 gridos_ring
+* static reference at input 0: varactor gates held at OUTA's mean level
 xfs vddh 0 vins en vctrls gridos_follower
 xvs vmid vmid vctrls gridos_varactor
-vmid vmid 0 {vcore / 2}
+vmid vmid 0 {vcore / 3}
 
 xndbb vddl 0 enlb vbn gridos_ndbb
 xpdbb vddl 0 enl vbp gridos_pdbb
-xwires0 vddl 0 outa0 outb0 vctrl0 sx0 sy0 vbn vbp enl enlb enb fout0 gridos_wires
-xwires9 vddl 0 outa9 outb9 vctrl9 sx9 sy9 nbn9 nbp9 enl enlb enb fout9 gridos_wires
+* wire and well loads of each ring; the generators see both rings' wells
+xwires0 vddl 0 outa0 outb0 vctrl0 sp0 sn0 vbn vbp enl enlb enb 0 gridos_wires
+xwires9 vddl 0 outa9 outb9 vctrl9 sp9 sn9 vbn vbp enl enlb enb 0 gridos_wires
 venb enb 0 0
-cnbn nbn9 vbn 1f
-cnbp nbp9 vbp 1f
-cfout0 fout0 0 1f
-cfout9 fout9 0 1f
-* level-shifter inputs, about 1 fF each
-csx0 sx0 0 1f
-csy0 sy0 0 1f
-csx9 sx9 0 1f
-csy9 sy9 0 1f
+* level-shifter inputs, about 2 fF each
+csp0 sp0 0 2f
+csn0 sn0 0 2f
+csp9 sp9 0 2f
+csn9 sn9 0 2f
 
-.ic v(outa0)={vcore} v(outa9)={vcore}
+.ic v(outa0)=0 v(outa9)=0
 .control
-tran 2n 22u
-meas tran ta0 when v(sx0)=0.175 rise=4
-meas tran tb0 when v(sx0)=0.175 rise=14
-meas tran ta9 when v(sx9)=0.175 rise=4
-meas tran tb9 when v(sx9)=0.175 rise=14
-let f_khz_0 = 10 / (tb0 - ta0) / 1000
-let f_khz_0p9 = 10 / (tb9 - ta9) / 1000
-meas tran vc0max max v(vctrl0) from=ta0 to=tb0
-meas tran vc0min min v(vctrl0) from=ta0 to=tb0
-meas tran vc0avg avg v(vctrl0) from=ta0 to=tb0
-meas tran vc9max max v(vctrl9) from=ta9 to=tb9
-meas tran vc9min min v(vctrl9) from=ta9 to=tb9
-meas tran vcsavg avg v(vctrls) from=ta0 to=tb0
-meas tran oa0min min v(outa0) from=ta0 to=tb0
-meas tran oa0max max v(outa0) from=ta0 to=tb0
+save v(outa0) v(xr0.sx) v(xr0.sy) v(xr0.mb) v(xr9.sy) v(vctrl0) v(vctrl9) v(vctrls) v(vddl)
+
+* run in 2 us pieces until both rings have eight periods, at most 60 us
+let piece = 2u
+let tnext = piece
+let enough = -1
+stop when time > $&tnext
+tran 2n 60u
+while enough < 0
+  let half = v(vddl)[0] / 2
+  let enough0 = -1
+  meas tran enough0 when v(xr0.sy)=$&half fall=9
+  meas tran enough when v(xr9.sy)=$&half fall=9
+  let tlast = time[length(time) - 1]
+  if enough0 < 0
+    let enough = -1
+  end
+  if enough < 0 and tlast < 59.9u
+    delete all
+    let tnext = tnext + piece
+    stop when time > $&tnext
+    resume
+  else
+    let enough = 1
+  end
+end
+
+* sentinels: a failed measure keeps the old value
+let ta0 = -1
+let tb0 = -1
+let ta9 = -1
+let tb9 = -1
+meas tran ta0 when v(xr0.sy)=$&half fall=3
+meas tran tb0 when v(xr0.sy)=$&half fall=8
+meas tran ta9 when v(xr9.sy)=$&half fall=3
+meas tran tb9 when v(xr9.sy)=$&half fall=8
+if ta0 < 0 or tb0 < 0 or ta9 < 0 or tb9 < 0
+  echo "ERROR: fewer than eight ring periods in 60 us"
+  quit 1
+end
+let period0 = (tb0 - ta0) / 5
+let f_khz_0 = 1e-3 / period0
+let f_khz_0p9 = 5e-3 / (tb9 - ta9)
+
+* one period of the ring at input 0: ramp from SY falling to SX falling (the trip), the
+* driver's rising SY, the reset down to 0.1 V, the trigger's rising SX, the driver's falling SY
+meas tran t_trip when v(xr0.sx)=$&half fall=1 td=$&ta0
+meas tran t_reset when v(xr0.sy)=$&half rise=1 td=$&ta0
+meas tran t_low when v(outa0)=0.1 fall=1 td=$&ta0
+meas tran t_back when v(xr0.sx)=$&half rise=1 td=$&t_reset
+let t_next = ta0 + period0
+let ramp_share_pct = 100 * (t_trip - ta0) / period0
+let driver_rise_pct = 100 * (t_reset - t_trip) / period0
+let reset_share_pct = 100 * (t_low - t_reset) / period0
+let trigger_rise_pct = 100 * (t_back - t_low) / period0
+let driver_fall_pct = 100 * (t_next - t_back) / period0
+let pmos_share_pct = driver_rise_pct + trigger_rise_pct
+
+meas tran vc0max max v(vctrl0) from=$&ta0 to=$&tb0
+meas tran vc0min min v(vctrl0) from=$&ta0 to=$&tb0
+meas tran vc0avg avg v(vctrl0) from=$&ta0 to=$&tb0
+meas tran vc9max max v(vctrl9) from=$&ta9 to=$&tb9
+meas tran vc9min min v(vctrl9) from=$&ta9 to=$&tb9
+meas tran vcsavg avg v(vctrls) from=$&ta0 to=$&tb0
+meas tran oa0max max v(outa0) from=$&ta0 to=$&tb0
+meas tran mbmin min v(xr0.mb) from=$&ta0 to=$&tb0
 let vctrl_ripple_mv = 1000 * (vc0max - vc0min)
 let ripple9 = 1000 * (vc9max - vc9min)
 if ripple9 > vctrl_ripple_mv
   let vctrl_ripple_mv = ripple9
 end
 let vctrl_shift_mv = 1000 * (vc0avg - vcsavg)
-let outa_min_mv = 1000 * oa0min
-let outa_max_mv = 1000 * oa0max
+let outa_top_mv = 1000 * oa0max
+let timing_headroom_mv = 1000 * mbmin
 echo "f_khz_0 = $&f_khz_0"
 echo "f_khz_0p9 = $&f_khz_0p9"
+echo "ramp_share_pct = $&ramp_share_pct"
+echo "driver_rise_pct = $&driver_rise_pct"
+echo "reset_share_pct = $&reset_share_pct"
+echo "trigger_rise_pct = $&trigger_rise_pct"
+echo "driver_fall_pct = $&driver_fall_pct"
+echo "pmos_share_pct = $&pmos_share_pct"
+echo "outa_top_mv = $&outa_top_mv"
+echo "timing_headroom_mv = $&timing_headroom_mv"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "vctrl_shift_mv = $&vctrl_shift_mv"
-echo "outa_min_mv = $&outa_min_mv"
-echo "outa_max_mv = $&outa_max_mv"
 .endc
 .end

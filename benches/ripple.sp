@@ -27,9 +27,32 @@ cfoutc foutc 0 10f
 cqr qr 0 1f
 cqc qc 0 1f
 
-.ic v(xr.outa)={vcore} v(xc.outa)={vcore}
+.ic v(xr.outa)=0 v(xc.outa)=0
 .control
-tran 1n 22u
+* run in 2 us pieces until both outputs have 14 rising edges after the first 16 us (the
+* generators settle from their operating point under the ring's load), at most 60 us
+let piece = 2u
+let tnext = piece
+let enough = -1
+stop when time > $&tnext
+tran 1n 60u
+while enough < 0
+  let enough_r = -1
+  meas tran enough_r when v(foutr)=0.9 rise=14 td=16u
+  meas tran enough when v(foutc)=0.9 rise=14 td=16u
+  let tlast = time[length(time) - 1]
+  if enough_r < 0
+    let enough = -1
+  end
+  if enough < 0 and tlast < 59.9u
+    delete all
+    let tnext = tnext + piece
+    stop when time > $&tnext
+    resume
+  else
+    let enough = 1
+  end
+end
 wrdata ripple_ref.txt v(foutc)
 wrdata ripple_fout.txt v(foutr) v(xr.sp)
 .endc

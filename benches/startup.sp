@@ -1,8 +1,9 @@
 gridos startup: time from enable to within 3% of the settled frequency, both input ends
 * Converters u0 and u9 start disabled (VCTRL precharged, wells at rest) and see EN rise at 10 us.
-* Converters r0 and r9 start settled at their operating point with EN high, kicked.
-* gridos.post compares u with r period by period, to the end of the run. The run ends 120 us
-* after enable: a converter not settled by then reads as a miss, short of the 200 us limit.
+* Converters r0 and r9 start at their operating point with EN high and OUTA held at VSS.
+* gridos.post compares u with r period by period, to the end of the run. The run ends 80 us
+* after enable: a converter not settled by then reads as a miss, short of the 200 us limit,
+* since four converters over 200 us would take far longer than the other benches.
 .param vcore=0.35
 .include $ROOT/cells/gridos.spice
 .include $ROOT/cells/wires.spice
@@ -38,9 +39,9 @@ cqu9 qu9 0 1f
 cqr0 qr0 0 1f
 cqr9 qr9 0 1f
 
-.ic v(xr0.outa)={vcore} v(xr9.outa)={vcore}
+.ic v(xr0.outa)=0 v(xr9.outa)=0
 .control
-tran 10n 130u
+tran 10n 90u
 wrdata startup_0.txt v(foutu0)
 wrdata startup_0p9.txt v(foutu9)
 wrdata startup_ref_0.txt v(foutr0)

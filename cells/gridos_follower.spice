@@ -3,8 +3,8 @@
 
 * input divider
 * 22 equal high_po units of ~203 kOhm (4.5 MOhm) load the 100 kOhm sensor by a fixed 2.2%,
-* 2.4% at low resistance. The tap 5 units above VSS gives a gain of 0.222 from the sensor, which
-* puts 0..0.9 V on about 0.2 V of the varactor onset.
+* 2.4% at low resistance. The tap 10 units above VSS gives a gain of 0.445 from the sensor, which
+* puts 0..0.9 V on about 0.36 V of the varactor onset (VCTRL about 0.92 to 1.32 V at tt).
 XR1 VIN RD1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -16,23 +16,22 @@ XR8 RD7 RD8 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR9 RD8 RD9 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR10 RD9 RD10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR11 RD10 RD11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR12 RD11 RD12 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR13 RD12 RD13 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR14 RD13 RD14 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR15 RD14 RD15 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR16 RD15 RD16 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR17 RD16 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR18 GATE RD17 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR12 RD11 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR13 GATE RD12 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR14 RD12 RD13 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR15 RD13 RD14 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR16 RD14 RD15 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR17 RD15 RD16 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR18 RD16 RD17 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR19 RD17 RD18 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR20 RD18 RD19 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR21 RD19 RD20 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR22 RD20 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 
-* source follower: two 1/2 devices in series, so each has the varactor L and the threshold
-* tracks, while the halved W/L lifts VSG about 40 mV onto the straight part of the onset.
-* Bodies on VCTRL, in the varactor well.
-XMF1 FM GATE VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMF2 SW GATE FM VCTRL sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* source follower at the varactors' L, so its threshold tracks theirs; W = 4 puts VCTRL about
+* 60 mV lower than a 1/2 pair would, off the saturating top of the onset. Body on VCTRL, in
+* the varactor well.
+XMF1 SW GATE VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * enable switch in the drain path, long L for low off leakage
 XMS SW EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

@@ -1,49 +1,52 @@
-* gridos_ls: core-to-VDDH level shifter, mirror-set latch with lvt inputs
-.subckt gridos_ls VDDH VSS INA INB OUT
-* Each input edge flips the latch through its diode and mirror, and the new latch state
-* cuts that path, so neither state draws more than leakage.
+* gridos_ls: core-to-VDDH level shifter, Wilson mirror with lvt inputs, Schmitt buffer, output taper
+.subckt gridos_ls VDDH VSS INA INB OUT VBN
+* The lvt inputs sit in the core p-well on VBN. At ss, 0 C and 0.34 V of gate drive they carry
+* 1.2 nA/um with the body on VSS and 12 nA/um with it at VDDL.
 
-* set path, armed while QB is high
-* input: lvt current per um saturates at W = 7 (3.1 nA/um at ss, 0 C, 1.9 at W = 3);
-* about 5 fF seen from INA, Miller charge included
-XMN1 D1 INA S1 VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
-* source cut: VDDH gate drive passes the 20 uA input current at ff, 70 C
-XMC1 S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* diode and x2 mirror at L = 0.18: the mirror leaks 0.03 nA at VSG = 0 (fs), under the
-* 3 nA X hold; at L = 0.15 it leaks 1.4 nA and a parked X creeps up. The gain stays at 2
-* because the mirror multiplies the armed input's off-current (19 nA at ff, 70 C).
-XPD1 D1 D1 VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPM1 X D1 VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
-* D1 reset once set; the diode alone recovers in microseconds
-XPR1 D1 QB VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* X hold while INB is high, also clears a runt pulse; W = 3 so that the off side's mirror
-* leakage cannot lift X while the ring's input edge is still rising
-XNH1 X INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* X clear once Q is high; long, so the latch settles before X falls (fs)
-XNX1 X Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Wilson mirror
+* INA, the ring's short pulse, pulls A down and MPX charges X at several times INA's current.
+* INB pulls X down once MPA and MPA2 have lifted A and cut MPX. Each state ends with the
+* conducting input's path cut, so neither draws more than leakage.
+* inputs: two fingers, shared drain; L = 0.5 gives 2.4x L = 0.15 at ss, 0 C
+XMNA A INA VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1 ps=9.16 pd=5
+XMNX X INB VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1 ps=9.16 pd=5
+* mirror diode
+XMPM M M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 as=0.37 ad=0.37 ps=3.1 pd=3.1
+* rising edge: L = 1 carries a tenth of MPM, so X gets most of it
+XMPA A M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* falling edge: MPM's twin, switched in by U while X is high
+XMPA2 A M PA2 VDDH sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 as=0.37 ad=0.37 ps=3.1 pd=3.1
+XPA2S PA2 U VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* output device: lvt, X tops out 0.3 V under VDDH; minimum gate on A
+XMPX X A M VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* reset path, armed while Q is high; the set path with the two sides swapped
-XMN2 D2 INB S2 VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
-XMC2 S2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPD2 D2 D2 VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPM2 XB D2 VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XPR2 D2 Q VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNH2 XB INA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XNX2 XB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Schmitt buffer X -> S
+* Each side is starved by a diode while it takes S over, so the crowbar as X ramps stays near
+* the Wilson's current. T shorts the diode of the side that holds S, and the P diode's drop
+* is the hysteresis (0.9 to 1.1 V). Starving by long L was dropped: see the design notes.
+* input pair: minimum gates on X; hvt P keeps the rising trip under X's top at fs
+XP1 S X PS VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XN1 S X NS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* P diode: lvt, so S still rises at ss, 0 C and 1.62 V
+XPH PS PS VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* P short
+XPSW PS T VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* N diode: lvt, X reaches only 1.25 V at ss, 0 C
+XNH NS NS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* N path following INA's current
+XNG NS INA VSS VBN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* N short
+XNSW NS T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* NOR latch, QB = NOR(X, Q) and Q = NOR(XB, QB)
-* pulse-gated pull-ups at L = 0.5 starve the crowbar current while X or XB ramps;
-* the rest at minimum size
-XPA1 PN1 Q VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPB1 QB X PN1 VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNA1 QB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNB1 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPA2 PN2 QB VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPB2 Q XB PN2 VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNA2 Q XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNB2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* feedback stage S -> T: L = 0.5 for a small crowbar while S ramps
+XP2 T S VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XN2 T S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* output: 10 fF and a dfrtp_1 clock pin in about 1 ns (tt)
-XPO OUT QB VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.17 ad=0.17 ps=1.78 pd=1.78
-XNO OUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* taper T -> U -> OUT
+* minimum inverter
+XP3 U T VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XN3 U T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* output: 10 fF and a dfrtp_1 clock pin in 1 ns
+XPO OUT U VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XNO OUT U VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends gridos_ls

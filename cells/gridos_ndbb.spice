@@ -1,44 +1,89 @@
-* gridos_ndbb: NMOS-only dynamic body bias for the core p-wells (VBN rises as the NMOS come out slow)
+* gridos_ndbb: NMOS-only body bias for the core p-wells
 .subckt gridos_ndbb VDDL VSS ENLB VBN
 
-* process divider. The natives move about twice as far over corners as the 01v8 sink, so Y falls
-* when the NMOS are slow and rises when they are fast. Gate on source with the body on VSS gives
-* the stack a body-effect load line, so Y has gain; eight in series keep it at a few nA.
-XNA1 VDDL Y NA1 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA2 NA1 Y NA2 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA3 NA2 Y NA3 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA4 NA3 Y NA4 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA5 NA4 Y NA5 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA6 NA5 Y NA6 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA7 NA6 Y NA7 VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNA8 NA7 Y Y VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* reference sink, gate on VDDL: long, so Y sits near 0.26 V at tt
-XM1 Y VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=7.3 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* diode across the sink: lowers the divider's gain and its output impedance at the slow corners
-XM2 Y Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=3 as=0.4495 ad=0.4495 ps=3.68 pd=3.68
+* Three stages whose native terms cancel: the native follower moves Z by the native shift
+* over n, and each zero-VGS native load multiplies by 1/(n-1), so with one native width the
+* native terms sum to about zero at every corner. What is left is XP3's 01v8 shift times the
+* last stage's gain, about 3.4 times the timing NMOS's own shift.
+* Stages 1 and 2 return to ENLB: with ENLB high they float to VDDL and XP3 holds VBN at VSS.
 
-* inverter of Y with an lvt follower load. Both are enhancement NMOS, so G adds no native term;
-* the lvt load is wide and short so that G still reaches 0.18 V at fs with 0.3 nA in the branch
-XM3 G Y VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.7 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM4 VDDL VDDL G VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* fixed bleed on G: a defined current at the slow corners, where XM3 is off and G would creep
-XM9 G VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=1.2 as=0.319 ad=0.319 ps=2.78 pd=2.78
+* stage 1
+* 32 in series: Z near 0.27 V at 4 nA
+XN1_1 VDDL VDDL n1_1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_2 n1_1 VDDL n1_2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_3 n1_2 VDDL n1_3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_4 n1_3 VDDL n1_4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_5 n1_4 VDDL n1_5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_6 n1_5 VDDL n1_6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_7 n1_6 VDDL n1_7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_8 n1_7 VDDL n1_8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_9 n1_8 VDDL n1_9 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_10 n1_9 VDDL n1_10 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_11 n1_10 VDDL n1_11 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_12 n1_11 VDDL n1_12 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_13 n1_12 VDDL n1_13 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_14 n1_13 VDDL n1_14 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_15 n1_14 VDDL n1_15 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_16 n1_15 VDDL n1_16 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_17 n1_16 VDDL n1_17 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_18 n1_17 VDDL n1_18 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_19 n1_18 VDDL n1_19 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_20 n1_19 VDDL n1_20 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_21 n1_20 VDDL n1_21 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_22 n1_21 VDDL n1_22 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_23 n1_22 VDDL n1_23 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_24 n1_23 VDDL n1_24 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_25 n1_24 VDDL n1_25 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_26 n1_25 VDDL n1_26 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_27 n1_26 VDDL n1_27 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_28 n1_27 VDDL n1_28 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_29 n1_28 VDDL n1_29 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_30 n1_29 VDDL n1_30 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_31 n1_30 VDDL n1_31 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN1_32 n1_31 VDDL Z VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+* long sink, shifts as the timing NMOS
+XP1 Z VDDL ENLB VSS sky130_fd_pr__nfet_01v8 w=15.335 l=4.685 as=4.4472 ad=4.4472 ps=31.25 pd=31.25
 
-* output pull-up: native follower stack on G. Its gate rises above VBN while the wells charge, so
-* it sources tens of nA; six in series keep it weak enough that VBN falls to 0.11 V at sf
-XNO1 VDDL G NO1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNO2 NO1 G NO2 VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNO3 NO2 G NO3 VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNO4 NO3 G NO4 VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNO5 NO4 G NO5 VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNO6 NO5 G VBN VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* output pull-down on Y: wide, so it overrides the stack at the fast corners
-XM5 VBN Y VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.4 as=34.8 ad=34.8 ps=240.58 pd=240.58
-* fixed pull-down: sets the output current, and so the settling, at the slow corners
-XM6 VBN VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 as=0.638 ad=0.638 ps=4.98 pd=4.98
+* stage 2
+* L trims the chain's 01v8 balance
+XP2 Z2 Z ENLB VSS sky130_fd_pr__nfet_01v8 w=20.465 l=0.68 as=5.9349 ad=5.9349 ps=41.51 pd=41.51
+* zero-VGS load, 24 in series: Z2 near 0.24 V
+XN2_1 VDDL Z2 n2_1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_2 n2_1 Z2 n2_2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_3 n2_2 Z2 n2_3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_4 n2_3 Z2 n2_4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_5 n2_4 Z2 n2_5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_6 n2_5 Z2 n2_6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_7 n2_6 Z2 n2_7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_8 n2_7 Z2 n2_8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_9 n2_8 Z2 n2_9 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_10 n2_9 Z2 n2_10 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_11 n2_10 Z2 n2_11 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_12 n2_11 Z2 n2_12 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_13 n2_12 Z2 n2_13 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_14 n2_13 Z2 n2_14 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_15 n2_14 Z2 n2_15 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_16 n2_15 Z2 n2_16 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_17 n2_16 Z2 n2_17 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_18 n2_17 Z2 n2_18 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_19 n2_18 Z2 n2_19 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_20 n2_19 Z2 n2_20 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_21 n2_20 Z2 n2_21 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_22 n2_21 Z2 n2_22 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_23 n2_22 Z2 n2_23 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
+XN2_24 n2_23 Z2 Z2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.78 l=0.9 as=0.2262 ad=0.2262 ps=2.14 pd=2.14
 
-* disable: G and VBN to VSS. lvt, since a 01v8 passes under 1 nA at 0.35 V of gate drive; they
-* hold G and VBN within tens of mV against the lvt load and the stack near zero VGS
-XM7 G ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XM8 VBN ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* stage 3, well driver
+* wide: holds VBN at 82 mV at sf; draw folded
+XP3 VBN Z2 VSS VSS sky130_fd_pr__nfet_01v8 w=219.25 l=0.925 as=63.5825 ad=63.5825 ps=439.08 pd=439.08
+* zero-VGS load, 8 in series: carries the forward well junctions at fs;
+* its current at VBN = 0 is the disabled leakage
+XN3_1 VDDL VBN n3_1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_2 n3_1 VBN n3_2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_3 n3_2 VBN n3_3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_4 n3_3 VBN n3_4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_5 n3_4 VBN n3_5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_6 n3_5 VBN n3_6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_7 n3_6 VBN n3_7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
+XN3_8 n3_7 VBN VBN VSS sky130_fd_pr__nfet_03v3_nvt w=0.725 l=0.9 as=0.2103 ad=0.2103 ps=2.03 pd=2.03
 .ends gridos_ndbb

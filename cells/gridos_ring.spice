@@ -1,52 +1,57 @@
-* gridos_ring: Schmitt-trigger ring oscillator on the core rail, body-biased
+* gridos_ring: Schmitt-trigger ring on the core rail, current-starved timing stage
+.subckt gridos_ring VDDL VSS VBN VBP ENL ENLB OUTA OUTB SP SN
+* Three inversions: Schmitt trigger OUTA -> SX, driver SX -> SY, timing stage SY -> OUTA.
+* OUTA ramps up on a copy of the timing NMOS current until the trigger's rising trip V_M+ (an
+* NMOS input against an NMOS feedback device); SY then resets OUTA to VSS through an NMOS.
+* So both edges of the timing charge are NMOS-defined, and the PMOS only switch logic nodes.
 * Core NMOS bodies on VBN (p-well in deep n-well), core PMOS bodies on VBP.
-* Three inversions: Schmitt trigger (OUTA -> SX), SY driver (SX -> SY), timing inverter (SY -> OUTA).
-* SP and SN, buffered from SY (the ring's sharpest node), feed the level shifter.
-* Measured at 0.35 V, per um, tt with nominal body bias (devices bench):
-* nfet_01v8_lvt L=0.5 22 nA on; pfet_01v8_lvt L=0.5 250 nA on, and off (VSG = 0) at fs
-* 8 nA at L=0.5 but 0.9 nA at L=1, so PMOS that must hold off against an NMOS are long.
-.subckt gridos_ring VDDL VSS VBN VBP ENL OUTA OUTB SP SN
 
-* Schmitt trigger: first stage P1/N1 on OUTA, keeper N2 from XB onto SX, footer NE
-* P1: sets V_M- against N2; 60x N2 at tt and still 8x at sf (slow PMOS) with full forward bias;
-* its off current at fs (12 nA) stays under a quarter of N1's
-XP1 SX OUTA VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 as=0.44 ad=0.44 ps=3.58 pd=3.58
-* N1: pulls SX down once OUTA passes V_M+
-XN1 SX OUTA NF VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* N2: keeper, long and narrow (6 nA at tt); V_M- about 0.15 V at tt
-XN2 SX XB NF VBN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* footer: enable, 2.5x N1 so it adds little
-XNE NF ENL VSS VBN sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* disable pull-up: holds SX high, so OUTA sits high and the ring stops with no static path
-XPE SX ENL VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* keeper drive SX -> XB: light load (N2's gate), so it turns N2 off within SX's high phase
-XPK XB SX VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XNK XB SX VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Schmitt trigger, six transistors
+* P1, P2: W = 2 so SX rises in tens of ns after the reset, even at sf. P1 at L = 1 cuts the
+* pair's leakage at fs (25 nA/um at L = 0.5 with VSG = 0), which held SX at 0.18 V there
+XP1 YP OUTA VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2 SX OUTA YP VBP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* P3: feedback against P1, sets V_M- (sigma); weak, so it cannot stall SX after the reset
+XP3 VSS SX YP VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* N1, N2: input pair; lvt carries about 25 times less than lvt PMOS per um here
+XN2 SX OUTA XN VBN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XN1 XN OUTA NF VBN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* N3: feedback against N1, sets V_M+ (rho)
+XN3 VDDL SX XN VBN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* enable footer, wide so it adds little to the input pair
+XNE NF ENL VSS VBN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* disable: holds SX high, long for low leakage at fs
+XPE SX ENL VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* SY driver: about 50 fF of timing gates; NMOS twice the PMOS's fs off current
-XPY SY SX VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* driver SX -> SY, into the reset gate (12 um2)
+XPY SY SX VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNY SY SX VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* timing inverter A: the NMOS discharge of OUTA sets the period
-* timing NMOS: W >= 4, L >= 0.5 from the devices bench; 24 nA at tt with VBN
-XNA OUTA SY VSS VBN sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* pull-up: L = 1 keeps its fs off current near 5 nA against the 24 nA discharge;
-* W = 6 gives about 50 nA at sf with full forward bias
-XPA OUTA SY VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* timing stage
+* timing NMOS: DC-gated on ENL (VDDL when enabled), W*L = 64 um2 for matching; the
+* generators hold its current, about 50 nA at tt
+XNT1 MB ENL VSS VBN sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XNT2 MB ENL VSS VBN sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* 1:1 mirror onto OUTA; W = 32 keeps the diode's VSG under 0.28 V at sf, so the timing NMOS
+* keeps 70 mV of drain headroom there (45 mV at W = 16, and the current falls)
+XPMD MB MB VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XPMO OUTA MB VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+* reset: pulls the timing charge to VSS within the loop's delay; the mirror current it sinks
+* meanwhile is the stage's only crowbar
+XNR OUTA SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* disabled: OUTA to VSS, standard Vt for low leakage when enabled
+XNO OUTA ENLB VSS VBN sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* inverter B: from SX, so OUTB = !OUTA on the same Schmitt edge; drives the second varactor
-XNB OUTB SX VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPB OUTB SX VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* level-shifter drive: SY falls in about 150 ns under the timing gates, so two small stages
-* sharpen it before the output pair; each stage about 44 nA lvt NMOS against a long lvt PMOS
-XPS1 S1 SY VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XNS1 S1 SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPS2 S2 S1 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XNS2 S2 S1 VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output pair, twice the stage, PMOS at L = 0.5 for sharp rising edges into the shifter;
-* SN = !S1 (Y polarity), SP = !S2 (X polarity)
-XPN SN S1 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
+* buffers off SY: varactor B in antiphase to OUTA's reset edge, and the level-shifter pair.
+* SY is high only for the reset (about a fifth of the period), so the NMOS are wide enough
+* to pass that pulse at full swing through two stages
+XPS1 S1 SY VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNS1 S1 SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPB OUTB S1 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XNB OUTB S1 VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* output pair: SN in SY polarity, SP its complement
+XPN SN S1 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNN SN S1 VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPP SP S2 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
-XNP SP S2 VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPP SP SN VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNP SP SN VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends gridos_ring

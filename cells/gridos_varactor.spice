@@ -1,7 +1,8 @@
 * gridos varactor pair
 .subckt gridos_varactor OUTA OUTB VCTRL
-* 9.2 x 2 um each: ~12.8 fC at mid-scale over the 0.35 -> 0.13 V timing fall
-* L = 2 um keeps overlap small against the channel charge of the onset
-XVA VCTRL OUTA VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=9.2 l=2 as=2.67 ad=2.67 ps=18.98 pd=18.98
-XVB VCTRL OUTB VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=9.2 l=2 as=2.67 ad=2.67 ps=18.98 pd=18.98
+* 8 x 2 um each: about two thirds of OUTA's charge over the timing ramp, so the onset
+* moves f by about 30% over the control window; L = 2 keeps overlap small against the
+* channel charge of the onset
+XVA VCTRL OUTA VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XVB VCTRL OUTB VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 .ends gridos_varactor

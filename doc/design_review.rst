@@ -1,29 +1,156 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. This table keeps the cases
-that held for the plan, in the project's words, with the fix taken and the bench or test
-that covers it. The first review's findings (DR1 to DR10) are tracked in docs/review.md.
+The plan was reviewed before the first circuit (DR1 to DR10), again after it (DR11 to DR21),
+and the first circuit's own review added two cases. This table keeps each finding in the
+project's words, its severity, the fix taken or the reason for none, the bench, test or run
+that covers it, and its state. "Run" names the command whose output the state rests on; the
+figures are in doc/design-notes.md, and "extracted" means the core (ring and generators) was
+simulated from its drawn layout.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 8 30 26
 
-   * - Case
+   * - Id
+     - Finding and failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
-   * - The disabled follower conducts from VDDH to VSS: with EN low the precharge holds VCTRL,
-       the follower's source, at VDDH while its gate sits at the input, so at VIN = 0 its VSG is
-       1.8 V and it draws microamps. The counter drops EN after every reading, so this is the
-       usual state.
+     - Covered by, and state
+   * - DR1
+     - The generators cannot drive their wells: gate-source-tied loads pass pA and the wells
+       settle in ms.
      - High
-     - An NMOS switch on EN in series with the follower's drain. The power bench measures both
-       rails with EN low at both input ends, and the project's row power_off holds it under 1 uW.
-     - power (power_off row), follower_dc (i_off_na)
-   * - PMOS skew moves the Schmitt trigger's trip levels. pfet_01v8_lvt moves 90 to 150 mV at the
-       corners, more than forward bias returns, so V_M- moves by tens of mV and the timing swing
-       (VDDL to V_M-) with it; the devices bench judged only the NMOS current residual.
+     - Native nfet_03v3_nvt stacks in the NDBB (its output pull-down is a 219 um nfet_01v8);
+       the PDBB is still the first circuit's.
+     - ndbb_dc and pdbb_dc with the wells' junction loads, from disabled. Open: the NDBB
+       settles in 0.3 ms at tt and 1.4 ms at fs and ss_cold (its output stage is fed by nA),
+       so the converter's benches wait 16 us for the wells and start-up misses.
+   * - DR2
+     - The VCTRL window does not fit both the varactor's C-V and the follower's headroom.
      - High
-     - Open. The first circuit shows the effect (see docs/design-notes.md, Ring); the devices
-       bench does not yet predict the period with the trip shift and the pull-up's rise.
-     - fmid_sf and fmid_fs rows; listed in signoff/pending
+     - Divider tap at 10 of 22 units (gain 0.445), one follower device at the varactors' L.
+     - follower_dc at every corner. Closed on the schematic: VCTRL 0.92 to 1.32 V at tt, 0.96
+       to 1.34 V with 277 mV of bias headroom at ss_cold.
+   * - DR3
+     - Tuning ratio against linearity.
+     - Medium
+     - The varactor is judged by the predicted INL of f(VIN); window moved off the saturating
+       top of the onset.
+     - varactor_cv (predicted_inl_pct) and the tuning row. Open: predicted 9.0% at tt.
+   * - DR4
+     - VCTRL is not an AC ground.
+     - Medium
+     - 3.2 pF MIM decap; varactor B on the reset edge's complement.
+     - ring_load (vctrl_ripple_mv, vctrl_shift_mv). Open: 11 to 12 mV pp with a mean shift
+       under 1.3 mV; OUTB cancels only the reset edge of OUTA's sawtooth.
+   * - DR5
+     - A single C and swing cannot give the model 5%.
+     - High
+     - Charge-based model, from block benches at the corner.
+     - Not built: the model is the next part of the work (pending row model).
+   * - DR6
+     - Schmitt ratios sized at the wrong skew.
+     - High
+     - Six-transistor trigger on the generated bodies; skews named by device.
+     - st_dc (slow transient ramp, both ways) at every corner; function row. Open: the
+       trigger switches both ways at every corner (extracted), but V_M+ sits 41 to 91 mV under
+       VDDL and V_M- falls to 5 mV at ss_cold (rows st_high_margin, st_low_margin pending).
+   * - DR7
+     - The settling test passes drifts and stopped rings.
+     - High
+     - Per-period comparison with a settled converter in the same deck; drift and stop checks.
+     - startup bench; tests/test_measure.py. Closed in the measurement code (pytest).
+   * - DR8
+     - Forward-only bias cannot cover the PMOS corners.
+     - High
+     - The period is set by the NMOS: the ramp is a mirror of the timing NMOS's current.
+     - devices bench; fmid rows; process_spread_pct goal (pending: sf about -72%, ff +44%).
+   * - DR9
+     - Model calibration loads move with the cap corner.
+     - Medium
+     - Loads measured at the same corner.
+     - Not built (model).
+   * - DR10
+     - Benches from EN would cost ms each.
+     - Medium
+     - Benches start from the operating point and end themselves once they have enough
+       fresh edges (stop and resume), with a hard cap.
+     - .ci/run prints its wall time. The whole signoff run took 25 minutes on 8 cores.
+   * - DR11
+     - The trigger's falling trip follows the PMOS.
+     - High
+     - The timing edge now ends at the rising trip V_M+ (NMOS input against NMOS feedback);
+       the falling trip only ends the reset.
+     - st_dc at every corner; fmid_sf, fmid_fs. fs is now +21% (extracted); sf about -72%,
+       set by the PMOS edges and the PDBB, not by the trip level.
+   * - DR12
+     - The PMOS sets the period at sf.
+     - High
+     - No PMOS switch in the timing path: the ramp is the timing NMOS's current copied by a
+       1:1 mirror, the reset an NMOS.
+     - ring_load prints the shares of the period (pmos_share_pct). Open: 14 to 18% at tt,
+       not 3%; the trigger's rising SX and the driver's rising SY remain PMOS edges.
+   * - DR13
+     - The generators do not follow the corners.
+     - High
+     - NDBB rebuilt as three native stages whose native shifts cancel.
+     - ndbb_dc (residual_pct; rows ndbb_hold and ndbb_hold_ss_ff). Schematic: within 5% at
+       tt, sf, fs and ff at 27 C, +5.05% at ss; extracted, +10.7% at tt and up to +12.9% at ss
+       against the schematic's tt. PDBB not rebuilt (pending pdbb_response).
+   * - DR14
+     - The level shifter is not the specified block and adds edges.
+     - High
+     - Wilson-mirror level shifter with nfet_01v8_lvt inputs, then a starved VDDH Schmitt
+       buffer and a tapered output.
+     - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
+       gives one edge per period in the converter at tt, sf and fs, with and without ripple;
+       one extra edge at ff_hot under ripple (rail_edges pending).
+   * - DR15
+     - The disabled converter draws more than half its enabled power.
+     - High
+     - Project row power_off tightened to 10 nW; timing NMOS gated by ENL.
+     - power bench. Open: the first circuit's PDBB still draws 0.28 uA disabled.
+   * - DR16
+     - A 6% PMOS-timed share cannot be reached with large devices on SY.
+     - High
+     - DC-gated timing NMOS on a mirror; only the reset NMOS's gate is on SY.
+     - ring_load (pmos_share_pct). Open, as DR12.
+   * - DR17
+     - The six-transistor trigger still passes a third of the PMOS shift.
+     - Medium
+     - The trip that ends the ramp is the NMOS pair's; the PMOS pair's W and L are set so its
+       off current at fs cannot hold SX up.
+     - st_dc at every corner.
+   * - DR18
+     - ss_cold cannot reach 0.65x with the NDBB's tt point at half range.
+     - High
+     - The NDBB's tt point sits at 176 mV, leaving range for ss_cold.
+     - ndbb_dc at ss_cold. Open: 0.53x; its stages cancel any common shift, temperature
+       included.
+   * - DR19
+     - A span of 30% of f_mid leaves no room for 8% linearity.
+     - Medium
+     - Span and INL judged together from varactor_cv.
+     - varactor_cv (predicted_inl_pct); tuning and linearity rows.
+   * - DR20
+     - Power budgets set at the wrong frequency.
+     - Medium
+     - Power at the input end that draws more; shifter budget 0.35 uW with its load.
+     - power row; ls_edge (power_nw at 1.7 MHz, crowbar_fc).
+   * - DR21
+     - Bench run lengths cannot come from another bench, and start-up grows with f.
+     - Medium
+     - Benches end themselves after enough fresh edges, with a hard cap.
+     - .ci/run wall time. Open: tuning takes longer than 3 minutes at the slow corners.
+   * - Case 1
+     - The disabled follower shorts VDDH to VSS through its source.
+     - High
+     - NMOS switch on EN in the follower's drain.
+     - follower_dc (i_off_0_na, 2 pA); power_off row.
+   * - Case 2
+     - PMOS skew moves the trigger's trip levels; the devices bench judged the NMOS alone.
+     - High
+     - The timing ramp ends on the NMOS pair's trip. The period's terms are printed by
+       ring_load at every corner; a prediction from the devices bench alone is not built.
+     - ring_load; pending row pmos_skew_prediction.

@@ -13,52 +13,56 @@ Subthreshold CMOS Voltage-Controlled Frequency Synthesizer for Wireless Dosimete
  VIN --100k--> [follower] --VCTRL--+--[varactor A]--OUTA--+      +--[NDBB]--VBN--> core p-wells
  (sensor)   divider + pfet SF      |  (MIM decap)         |      +--[PDBB]--VBP--> core n-wells
             precharged when off    +--[varactor B]--OUTB--+
- EN --[enbuf]--> ENL, ENLB -----------------------> [ring: Schmitt trigger, SY driver, timing inverter]
-                                                          | SP, SN
-                                                     [level shifter] --> FOUT (1.8 V) --> counter
+ EN --[enbuf]--> ENL, ENLB -----------------------> [ring: Schmitt trigger, driver, timing stage]
+                                                          | SN, SP
+                                                     [Wilson level shifter] --> FOUT (1.8 V) --> counter
 ```
+
+The ring's timing stage ramps OUTA up on a mirrored copy of a DC-gated timing NMOS's current
+until the Schmitt trigger's rising trip, then resets it to VSS through an NMOS, so the timing
+charge is set by NMOS devices that the NDBB holds across corners.
 
 | block | file | job |
 |---|---|---|
 | gridos_enbuf | cells/gridos_enbuf.spice | EN pin to the core-rail enables ENL and ENLB |
 | gridos_follower | cells/gridos_follower.spice | input divider and PMOS source follower onto VCTRL, precharge, MIM decap |
-| gridos_varactor | cells/gridos_varactor.spice | two inversion-mode pfet_01v8 varactors driven in antiphase |
-| gridos_ring | cells/gridos_ring.spice | Schmitt-trigger ring; the timing NMOS discharge of OUTA sets the period |
-| gridos_ndbb, gridos_pdbb | cells/gridos_ndbb.spice, cells/gridos_pdbb.spice | body-bias generators |
-| gridos_ls | cells/gridos_ls.spice | Wilson-mirror level shifter to VDDH |
-| gridos | cells/gridos.spice, cells/wires.spice | top level and estimated wire and well loads |
+| gridos_varactor | cells/gridos_varactor.spice | two inversion-mode pfet_01v8 varactors |
+| gridos_ring (drawn) | cells/gridos_ring.spice | Schmitt-trigger ring with a current-starved timing stage |
+| gridos_ndbb, gridos_pdbb (drawn) | cells/gridos_ndbb.spice, cells/gridos_pdbb.spice | body-bias generators |
+| gridos_ls | cells/gridos_ls.spice | Wilson-mirror level shifter to VDDH, Schmitt buffer, output taper |
+| gridos | cells/gridos.spice, cells/wires.spice | top level and estimated wire and well loads between blocks |
 
 ## Results
 
-The first cut works at tt: the converter runs at 630 kHz at mid-scale and the level shifter
-gives a full 1.8 V output. Most rows are still missed at the other corners. All figures are
-**schematic**, from `signoff run signoff/gridos.toml` of 2026-12-23 (the run that `make check`
-makes), unless a row says otherwise. "no value" means the bench ran but its output could not be
+All figures are from `signoff run signoff/gridos.toml` of 2026-12-24 (the run that `make check`
+makes), with the ring and both generators simulated from their extracted layout and the other
+blocks from their schematics. "no value" means the bench ran but its output could not be
 measured, and the reason is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
 |---|---|---|---|---|---|---|---|
-| function (swing) | >= 90% | 100% | no value | no value | no value | 100% | met at tt (function_tt), open elsewhere |
-| mid-scale frequency | | 630 kHz | no value | no value | no value | 1125 kHz | process spread open |
-| tuning span | >= 200 kHz | 139 kHz | no value | no value | no value | 155 kHz | open |
-| reversals | 0 | 0 | no value | no value | no value | 0 | open |
-| linearity (INL) | <= 8% | 2.0% | no value | no value | no value | 8.4% | open |
-| start-up | <= 200 us | no value | no value | no value | no value | no value | open |
-| rail rejection | <= 3% | 0.12% | no value | no value | no value | 0.07% | open |
-| rail edges | 0 | 0 | no value | no value | no value | 0 | open |
-| power | <= 1 uW | 0.277 uW | | | | | met |
-| power disabled (own row) | <= 1 uW | 0.160 uW | | | | | met |
+| function (swing) | >= 90% | 100% | no value | 100% | no value | 100% | met at tt (function_tt), open elsewhere |
+| mid-scale frequency, 27 C | | 770 kHz | no value (ss) | 1112 kHz (ff) | about 212 kHz | 928 kHz | process spread open |
+| tuning span | >= 200 kHz | 142 kHz | no value | 464 kHz | 25 kHz | 183 kHz | open |
+| reversals | 0 | 0 | no value | 0 | 0 | 0 | open at ss_cold |
+| linearity (INL) | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% | open at ss_cold |
+| start-up | <= 200 us | no value | no value | 79.9 us | no value | no value | open |
+| rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% | open at ss_cold |
+| rail edges | 0 | 0 | no value | 1 | 0 | 0 | open |
+| power | <= 1 uW | 0.328 uW | | | | | met |
+| power disabled (own row) | <= 0.01 uW | 0.104 uW | | | | | open |
 | agreement | <= 5% | | | | | | model not built |
-| mismatch (stretch) | sigma/mean <= 5% | about 9.6% over the 16 of 20 samples that gave a value | | | | | printed |
-| core-rail step (stretch) | <= 10% | 50.6% | no value | no value | no value | 16.5% | printed |
+| core-rail step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% | printed |
 
-The whole `signoff run` took 17.5 minutes on 8 cores, and `.ci/run` on a clean clone 1049 s
-(SIGNOFF OPEN); start-up at ff_hot is the longest run.
+The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1521 um2, NDBB
+1905 um2, PDBB 631 um2 (`signoff run signoff/core.toml`). The whole `signoff run` of
+signoff/gridos.toml took 25 minutes on 8 cores.
 
-![Frequency against input at tt](docs/plots/tuning_tt.png)
+![The drawn core](doc/plots/core.png)
 
-Frequency against input at tt from the tuning bench of that run (schematic), drawn by
-`make plots` (gridos/plots.py): 698 kHz at 0 V to 559 kHz at 0.9 V, 2.0% INL.
+The drawn core (ring, NDBB, PDBB), drawn by `make layout-png` (layout/plot_core.py). The
+frequency against input at tt from the same run's tuning bench is in doc/plots/tuning_tt.png,
+drawn by `make plots` (gridos/plots.py).
 
 ## Use
 
@@ -82,11 +86,17 @@ project's sign-off and only its last line `SIGNOFF PASS` means signed off. `SIGN
 that everything that failed is listed in signoff/pending, which `make check` prints.
 
 While designing, `make sim BENCH=mid CORNER=tt` runs one bench at one corner, and `make devices`
-runs the device study at every corner and at 0, 27 and 70 C.
+runs the device study at every corner and at 0, 27 and 70 C. `make layout` writes the drawn
+core's GDS into build/gds from layout/core.py (`make check` does this first), and `make
+layout-png` draws doc/plots/core.png. `make crossings` runs the block benches at the crossings
+of the specification's ranges (slow and cold, fast and hot at low supply, passives against the
+transistors), outside CI, and leaves its logs in build/crossings.
 
 ## Repository
 
-cells/ (subcircuits), benches/ (ngspice decks), gridos/ (measurement, bench post-processing and
-the device study), signoff/ (configuration, the locked limits' copy and the pending list),
-tests/ (tests, and in tests/cases the waveforms they read, written by tests/cases/make_cases.py),
-docs/ (design notes and the review table), doc/ (the design review).
+cells/ (subcircuits), benches/ (ngspice decks), layout/ (the core's drawing script and its
+picture), gridos/ (measurement, bench post-processing, the device study and plots), signoff/
+(configurations, the locked limits' copy, the pending list, and crossings/ for `make
+crossings`), tests/ (tests; tests/cases holds the waveforms they read, written by
+tests/cases/make_cases.py, and tests/faults the planted faults), doc/ (design notes, the design
+review table, plots).

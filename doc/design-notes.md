@@ -1,0 +1,337 @@
+# Design notes
+
+These notes keep what the simulations showed while gridos was designed: each failure met, its
+cause and its fix, and each attempt at a limit that is still missed. Figures name the run that
+made them (`signoff sim signoff/gridos.toml BENCH --corner C` unless stated) and say whether they
+come from the schematic or the extracted core (ring and generators drawn by layout/core.py).
+No model exists yet, so no figure here is a model's.
+
+## Device study (devices bench)
+
+`make devices` runs benches/devices.sp at the five corners and at 0, 27 and 70 C and prints,
+for each candidate NMOS, the forward body bias that each corner needs to carry the current that
+tt carries at mid-range bias (27 C), and the current left over where the 0 to VDDL range is not
+enough. Run of 2026-12-23 (the corners' own rails; ss_cold at 0.34 V and ff_hot at 0.36 V):
+
+| device (W = 4 um) | tt current | bias needed at 27 C: tt / ss / ff / sf / fs | at 70 C |
+|---|---|---|---|
+| nfet_01v8 L=0.5 | 10.6 nA | 175 / 267 / 74 / 61 / 278 mV | ff and sf +130 to +150% at zero bias |
+| nfet_01v8 L=1 | 11.3 nA | 175 / 262 / 81 / 72 / 269 mV | ff and sf +95 to +106% |
+| nfet_01v8_lvt L=0.5 | 101 nA | 175 / 326 / 1 / 0 / 328 mV | +150% |
+| nfet_01v8_lvt L=1 | 117 nA | 175 / 314 / 18 / 25 / 309 mV | +110 to +120% |
+| nfet_01v8 L=0.15 | 10.6 nA | 175 / 308 / 0 (+19%) / 13 / 308 mV | +280 to +360% |
+
+The standard nfet_01v8 at L = 0.5 um or more keeps 60 to 100 mV of range in hand at 27 C at
+both ends, where the lvt device uses the whole range. We chose nfet_01v8 W = 8 um (two unit
+widths), L = 0.5 um for the timing NMOS: about 24 nA at tt, with a gate of 34 fF that the ring's
+driver can still move in about 50 ns. The standard pfet_01v8 carries only pA at 0.35 V, so every
+core PMOS is pfet_01v8_lvt. Its current spreads over 60x between sf and fs (L = 0.5: 18 to 140 nA
+at sf, 3.1 to 6.7 uA at fs, over the forward range), far more than forward bias returns, which is
+why the period is set by the NMOS. The second circuit moved the timing NMOS to L = 2 um (two
+W = 16 um devices, W*L = 64 um2), which carries 2.7 nA/um at tt with half forward bias and
+moves about 13 times over the forward range.
+
+At 70 C no forward bias is left for the fast corners, so ff_hot runs fast by about 2x in NMOS
+current; at 0 C the slow corners run out of range (ss_cold -16% at L = 1). Neither is a binding
+row (the process spread is held at 27 C), but both move the tuning span at ss_cold and ff_hot.
+
+## Ring
+
+### What the kit allows at 0.35 V
+Measured with plain decks at tt (VBN 101 mV, VBP 175 mV, the generators' nominal points), per um
+at |VGS| = |VDS| = 0.35 V: nfet_01v8_lvt at L = 0.5 carries 14 nA, pfet_01v8_lvt at L = 0.5
+367 nA and at L = 1 90 nA. The lvt PMOS is 6 to 25 times the lvt NMOS at any gate drive, and
+longer lvt devices carry less only slowly (an lvt NMOS of L = 20 still carries a thirteenth of
+L = 0.5). The timing device, nfet_01v8 at L = 2, carries 2.7 nA/um at half forward bias and
+moves about 13 times over the forward range, so the NDBB has room at every 27 C corner.
+
+A PMOS switch in the period is the problem the plan names. Its on current at sf (full forward
+bias) against its off current at fs (no bias), per um at L = 1, 2 and 4: 19/0.88, 5.5/0.17 and
+2.8/0.078 nA, a ratio of 22 to 36 and not the 70 that a pull-up leaking 5% of the timing current
+at fs and rising in 3% of the period at tt needs. Stacking two L = 2 devices gives 35, the same
+as L = 4.
+
+### Topology
+We kept the three inversions of the plan (six-transistor Schmitt trigger, driver, current-starved
+timing stage), but reversed the timing edge. OUTA now ramps up on a 1:1 PMOS mirror of the
+DC-gated timing NMOS (nfet_01v8, 2 x 16/2, W*L = 64 um2, gate on ENL), until the trigger's rising
+trip V_M+ (N1 against its NMOS feedback N3); SY then resets OUTA to VSS through a wide lvt NMOS.
+The ramp's current is the NMOS's, copied by the mirror, so no PMOS switch sits in the timing path
+and no PMOS leakage opposes it; the reset and the trigger's response to the rising ramp are NMOS
+edges. The PMOS edges left in the loop are the driver's rising SY and the trigger's rising SX
+after the reset, both with full gate drive.
+
+Attempts on the way, each on the ring alone with ideal body sources at the generators' nominal
+points and a stand-in varactor (plain decks outside the project, 2026-12-24):
+
+1. Falling timing ramp (the plan's stage: timing NMOS with a series lvt switch, lvt PMOS pull-up):
+   sf -36%, fs +24%, ss -31%, ff +42% against tt (619 kHz). The trigger's falling trip follows the
+   PMOS: static V_M- 142 mV at sf, 185 at tt, 229 at fs, and the trigger's slow PMOS response at
+   sf let OUTA fall to 15 mV (154 mV at fs). The lvt series switch above the timing NMOS also
+   limited the current (14 nA/um at full gate drive against the 25 nA needed); moving it below the
+   timing NMOS fixed that, not the spread.
+2. The same with a stacked pull-up whose middle node is clamped to VSS while off (no leakage into
+   OUTA at fs): the pull-up could then be wide, but its gate on SY and the driver's NMOS edges
+   made the loop slower; spread unchanged at -30 to +42%. Five inversions instead of three:
+   worse, since every added lvt NMOS edge costs about 50 ns (a fan-out of one at 14 nA/um).
+3. Rising ramp on the mirror with an NMOS reset (kept): sf -20%, fs +16%, ss -21%, ff +20% at
+   755 kHz, and about the same over fourteen random resizings of the trigger, driver and reset
+   (all within -28% and +40%). The trigger's PMOS pair (W = 2) is the strongest that still lets
+   the NMOS pair (W = 3) set V_M+ under VDDL; a weaker pair (W = 0.42) stalled SX for up to 1 us
+   at sf after the reset (sf -51%).
+
+The mirror is W = 32, L = 1: at W = 16 the diode's VSG at sf left the timing NMOS 45 mV of drain
+and the current fell; at L = 0.5 fs ran 30% fast through the mirror's output conductance.
+SY's high phase is only the reset (about a fifth of the period), so the buffers to the level
+shifter have wide NMOS (the first sizes gave a 0.27 V pulse that the shifter could not see).
+
+## Follower and varactors
+
+The input divider (22 kit high_po units, about 4.5 MOhm) is tapped 10 units above VSS, a gain of
+0.445 from the sensor, so 0 to 0.9 V becomes about 0.38 V of VCTRL. It loads the 100 kOhm sensor
+by a fixed 2.2% (2.45% at low resistance), a gain term of 0.978. The follower is one pfet_01v8
+W = 4, L = 2 at the varactors' L, biased by a chain of twelve pfet_01v8 0.42/20 in strong
+inversion (39 to 44 nA at tt, 18 to 25 nA at ss_cold). An NMOS switch on EN in its drain leaves
+2 pA when disabled. The varactors are two pfet_01v8 W = 8, L = 2.
+
+follower_dc and varactor_cv, schematic, run of 2026-12-24:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| VCTRL at 0 / 0.9 V input (V) | 0.924 / 1.315 | 0.960 / 1.343 |
+| bias headroom at 0.9 V input (mV) | 485 | 277 |
+| follower power (nW) | 80 | 41 |
+| VCTRL within 1 mV after enable (us) | 19 | 39 |
+| timing charge at mid-scale, 0 to 0.28 V (fC) | 20.4 | not run |
+| predicted INL (% of span) | 9.0 | not run |
+| VCTRL ripple (mV pp), OUTB on / off | 14.5 / 6.5 | not run |
+
+The window was moved twice against the predicted INL (varactor_cv at tt): VCTRL 0.98 to 1.37 V
+gave 13.6%, 0.94 to 1.33 V 10.3%, 0.92 to 1.32 V 9.0%; each step down moves it off the
+saturating top of the onset. The ramp now starts at VSS, so the varactor's gate swings from
+about 1.3 V to 0.9 V below VCTRL, and the charge still bends over at the high end.
+
+OUTB follows SY, so varactor B's edge cancels only OUTA's reset; the ramp itself has no partner,
+and with OUTB connected the ripple is larger (14.5 against 6.5 mV pp in varactor_cv, 11 to 12 mV
+in ring_load). The mean shift of VCTRL stays under 1.3 mV.
+
+## Body-bias generators
+
+### Device facts
+Measured with plain decks (combined library), timing NMOS nfet_01v8 W = 8, L = 2 at
+VGS = VDS = VDDL, current in nA against VBN:
+
+| VBN (V) | 0 | 0.1 | 0.175 | 0.25 | VDDL |
+|---|---|---|---|---|---|
+| tt | 6.06 | 12.49 | 21.70 | 38.0 | 81.1 |
+| ss, 27 C | 4.04 | 8.42 | 14.79 | 26.2 | 57.0 |
+| ff, 27 C | 9.09 | 18.46 | 31.71 | 54.8 | 115 |
+| sf | 12.35 | 24.8 | 42.2 | 72.2 | 149 |
+| fs | 2.95 | 6.22 | 11.03 | 19.8 | 43.6 |
+| ss_cold | 0.96 | 2.20 | 4.20 | 8.13 | 18.4 |
+| ff_hot | 41.9 | 75.4 | 117.7 | 184.6 | 338 |
+
+We hold 21.7 nA, the point at VBN = 175 mV at tt. Then sf needs 82 mV and fs about 0.28 V,
+ss_cold keeps 0.85x at full forward bias, and ff_hot runs 1.93x even with no bias. A tt point
+just above sf's zero-bias current (12.4 nA), as the plan first put it, would need VBN at 0 at
+sf, and an NMOS-only output cannot reach that against its own native pull-up (its floor there is
+25 to 30 mV, about +20%).
+
+The kit scales the 01v8 corner shift with geometry (its delvto carries factors in 1/L, 1/W and
+1/(W*L)), and the native nfet_03v3_nvt shifts more than the 01v8 (at ss / sf, at constant
+current: 36 / 74 mV for W = 1, L = 0.9, against 16 / 28 mV for the timing NMOS). Natives have
+models only for L from 0.5 to 0.908 um, so nA currents need series stacks.
+
+### NDBB
+An NMOS-only circuit has no current mirror toward VDDL: every pull-up is an NMOS whose source
+is the node it drives, so a loop that compares the timing NMOS's current with a reference ends
+up following the natives (a replica-loop prototype did exactly that: VBN rose at sf and ff). The
+NDBB is therefore an open chain whose native shifts cancel by type: a 32-native follower stack
+over a long 01v8 sink, a 01v8 input against a 24-native zero-VGS load, and a 219 um nfet_01v8
+well driver against an 8-native zero-VGS load. The follower passes the native shift divided by
+its length, each zero-VGS load multiplies by 1/(n-1), and with one native width the native terms
+sum to about zero; what is left is the driver's 01v8 shift times the last stage's gain, about
+3.4 times the timing NMOS's own shift. Stages 1 and 2 return to ENLB, so with ENLB high they
+float to VDDL and the driver holds VBN at VSS. Sizes come from a seeded search over operating
+points with the bench's well load in the deck.
+
+ndbb_dc, schematic (`signoff sim signoff/gridos.toml ndbb_dc --corner C --schematic`; ss and ff
+at 27 C through `--at temp=27 --at vcore=0.35`), residual against tt's 21.80 nA:
+
+| corner | VBN (mV) | residual | settle (us) | supply (nA) | disabled (nA) |
+|---|---|---|---|---|---|
+| tt | 175.6 | 0.0% | 303 | 19.2 | 20.4 |
+| ss, 27 C | 232.2 | +5.05% | 730 | 8.6 | 8.3 |
+| ff, 27 C | 118.3 | -3.5% | 107 | 45.3 | 45.9 |
+| sf | 81.7 | +0.03% | 31 | 95.0 | 90.8 |
+| fs | 256.4 | -4.6% | 1367 | 4.8 | 2.9 |
+| ss_cold | 289.9 | 0.53x | 1406 | 2.3 | 3.7 |
+| ff_hot | 10.6 | 2.05x | 0.3 | 140.8 | 88.2 |
+
+What it misses, and why:
+1. ss_cold at 0.53x (plan: 0.65x). The stages cancel any shift common to all devices, as they
+   must for the natives, so cooling barely moves VBN. Weighting ss_cold in the search reached
+   0.65x but moved ss to +13.5% and fs to +19.8%.
+2. Settling of 0.3 ms at tt and 1.4 ms at fs and ss_cold (plan: 50 us). The driver's 1.7 pF of
+   gate hangs on a node fed by nA; a shorter driver lost the 5%.
+3. Disabled current 3 to 91 nA (plan: 1 nA). With VBN at VSS and every gate at or above VSS,
+   the native that lifts VBN has VGS >= 0 and leaks.
+4. Supply 95 nA at sf and 141 nA at ff_hot (plan: 50 nA): natives run 7 times their tt current
+   there.
+5. Drawn, its DC point moves: the extracted NDBB runs the timing NMOS +10.7% at tt and -2.4% at
+   fs against the schematic's tt (the driver is folded into fingers and the natives are split,
+   and the chain's balance rests on 5 nm of L), so the row ndbb_hold misses with the layout.
+
+The first circuit's NDBB (a native divider, an inverter and a native follower stack) settled in
+1 to 78 us but left the timing NMOS at +22% at sf, -18% at fs and 0.23x at ss_cold, and drew
+18 to 1208 nA disabled (ndbb_dc of this revision run on it, schematic). With the new NDBB the
+converter's benches see VBN move by about 4 mV during their first 16 us from the operating
+point, because the ring's switching shifts the wells' equilibrium and the driver answers in
+hundreds of us; each bench now waits 16 us before it counts edges.
+
+### PDBB
+Not rebuilt. The first circuit's PDBB under the corrected pdbb_dc (core pfet_01v8_lvt W = 4,
+L = 1 at VSG = VSD = VDDL, residual against tt's 125.4 nA), schematic:
+
+| corner | VBP (mV) | residual | supply (nA) | disabled (nA) |
+|---|---|---|---|---|
+| tt | 226 | 0 | 28.6 | 276 |
+| sf | 204 | -93% | 0.64 | 17.5 |
+| fs | 256 | +728% | 481 | 1267 |
+| ss_cold | 226 | -96% | 0.55 | 11.1 |
+| ff_hot | 255 | +1064% | 772 | 1837 |
+
+Even an ideal PDBB (VBP at VSS at sf and ss_cold, at VDDL at fs and ff_hot, mid-range at tt)
+leaves that PMOS at 0.21x at sf, 0.16x at ss_cold, 4.6x at fs and 6.8x at ff_hot. Candidates
+built of an lvt sensor against a short standard pfet spanned 179 mV at sf to 333 mV at fs, but
+moved the wrong way with temperature and leaked 6 to 31 nA disabled; PMOS-only has no mirror
+toward VSS and the lvt at VSG = 0 passes only pA, so there is no gain stage at nA currents.
+
+## Layout of the core
+
+layout/core.py draws gridos_ring, gridos_ndbb and gridos_pdbb from their subcircuits in cells/,
+so a changed netlist is drawn again by `make layout` (about 5 s). Devices are grouped by type
+and body net: NMOS on VBN in one p-well inside deep n-well (tapped to VBN, with an n-well ring
+on VDDL), PMOS on VBP in an n-well tapped to VBP, devices on VSS in the substrate (only VSS taps
+it), PMOS on VDDL in an n-well on VDDL. One NMOS row and one PMOS row face each other across a
+channel; devices in series or on a common node share diffusion; the order along each row comes
+from a search with fixed seeds that shortens the estimated wire, starting from the netlist's
+order. Each signal net has one metal2 track spanning only its own terminals, and metal3 spines
+carry the supplies and bodies. Like pairs of L >= 0.5 um are drawn interdigitated with end
+dummies where their ends sit on a rail; none of the present ratio pairs is a like pair of equal
+L, so they sit side by side. Drain and source strips are contacted over their last 1.5 um only:
+at these currents the extra diffusion resistance drops microvolts, and it takes about 3 fF off
+OUTA and 4 fF off MB.
+
+Failures met while drawing, each fixed:
+1. A first channel router ran one metal2 track per net across the whole cell and a metal3 spine
+   per net. The extracted ring ran at 512 kHz against 995 kHz on the schematic (ring_load at
+   tt, `signoff sim signoff/gridos.toml ring_load --corner tt`, with and without --schematic);
+   OUTA, SX, SY and MB each carried 34 to 39 fF of wire. Fix: tracks trimmed to their terminals,
+   spines for supplies only, one row a kind, placement by search: 4.6 to 6.8 fF on those nets,
+   and 840 kHz extracted against 995 kHz on the schematic at that point.
+2. DRC: mcon rows longer than their licon rows (ct.4), mcons on strips with no metal1 (m1.4),
+   a dummy's gate contact 0.20 um from p+ diffusion against 0.235 (licon.9, psdm.5a), via-stack
+   pads of 0.28 um failing the metal2 via enclosures (m2.5, via2.4a). Each fixed in the script.
+3. A native stack first taken for a matched pair was interdigitated, which broke its shared
+   nodes; interdigitation now applies to pairs only.
+
+## Integration
+
+Failures met when the blocks were put together, oldest first.
+
+1. With the top level together, VBN sat at 30 mV instead of the 169 mV that ndbb_dc shows, and the
+   ring ran at 340 kHz. Cause: the kit's pw2dn well diode in cells/wires.spice conducts toward VSS
+   in ngspice far from its reverse-biased use. Fix: each well's capacitance is now the junction of
+   an off MOSFET with the well's diffusion area, as in the generator benches. VBN then read
+   169 mV in circuit and the ring 630 kHz at tt.
+2. The level shifter gave extra output edges (2 to 25 ns pulses, about one in ten periods at tt)
+   when driven from the ring. Cause: the ring's nodes that it took (SX, then SY) ramp over 150 to
+   300 ns, and the shifter's latch bounced while its input was still rising, with its off side's
+   mirror leakage lifting the pulse node. Fixes: the shifter is driven by a buffered pair SP, SN
+   (two sharpening stages and an output pair with L = 0.5 pull-ups); the pulse-node holds are 3 um
+   and the pulse-node clears L = 2, so the latch settles before they act. At tt the output now
+   gives one edge per ring edge (25 of 25 over 40 us); at sf and ff_hot it still gives extra edges.
+
+3. ring_load read VCTRL at 0.14 V (0.27 V on the first circuit), far from the follower's 0.98 V.
+   Cause: the bench left the wire loads' FOUT port and two well nodes on capacitors alone, so the
+   operating point was singular, gmin stepping failed, and the transient fallback started the
+   3.2 pF decap near VSS. Fix: those ports tied to real nodes; the same floating FOUT was removed
+   from st_dc. ring_load then read VCTRL 0.98 and 1.37 V.
+4. With the new NDBB, mid at tt drifted by 3.7% over its first 16 us from the operating point:
+   VBN fell 4 mV as the ring's switching moved the wells' equilibrium, and the NDBB answers in
+   hundreds of us. Fix: the converter's benches count edges only after 16 us, and end themselves
+   once they have enough (at most 60 us).
+
+## Level shifter and enable buffer
+
+gridos_ls is now the Wilson-mirror level shifter of the specification, with nfet_01v8_lvt inputs
+whose bodies sit on VBN in the core p-well (a new port): at ss, 0 C an lvt input with its body on
+VSS carries 1.2 nA/um at 0.34 V of gate drive, against 12 nA/um with its body at VDDL. INA takes
+the ring's short pulse (SN, high during the reset) and pulls the Wilson's input node down; the
+mirror (1:3) charges X at three times the input current; INB pulls X down once the input side
+has cut the mirror, so both states end with the conducting input's path cut. X drives a VDDH
+Schmitt buffer whose two sides are starved by diodes while X ramps (the P diode's drop is the
+hysteresis), then a feedback stage and a tapered output into the dfrtp_1 clock pin and 10 fF.
+The first circuit's pulse-set NOR latch, which was not the specified block, is gone.
+
+ls_edge at tt (schematic, `signoff sim signoff/gridos.toml ls_edge --corner tt`, run of
+2026-12-24): 42 ns rising and 102 ns falling delay, 296 nW at 1.7 MHz with its load (budget
+350 nW), 1.4 to 1.6 nA static, 11 fC of crowbar charge per edge, full swing, Schmitt trip levels
+at 1.40 and 0.47 V. In the converter it gives one output edge per ring period at tt, fs, sf and
+in the ripple bench at tt, sf and fs; at ff_hot the ripple bench counts one extra edge. The
+shifter's figures at the other corners are not recorded (ls_edge has no row in the
+configuration). The enable buffer is the first circuit's.
+
+The first shifter ring drive gave SN and SP a 0.27 V pulse: SY is high only for the reset, about
+a fifth of the period, and the buffers' lvt NMOS (W = 1 and 2) could not follow it. Fix: NMOS of
+W = 8 and 4 in the buffers, so the pulse reaches both rails.
+
+## Results of this revision
+
+`signoff run signoff/gridos.toml` of 2026-12-24 (25 minutes on 8 cores), core extracted, the
+rest schematic:
+
+| row | limit | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| function (swing) | >= 90% | 100% | no value | 100% | no value | 100% |
+| mid-scale f (kHz), 27 C | | 770 | no value (ss) | 1112 (ff) | about 212 | 928 |
+| tuning span (kHz) | >= 200 | 142 | no value | 464 | 25 | 183 |
+| INL | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% |
+| reversals | 0 | 0 | no value | 0 | 0 | 0 |
+| start-up (us) | <= 200 | no value | no value | 79.9 | no value | no value |
+| rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% |
+| rail edges | 0 | 0 | no value | 1 | 0 | 0 |
+| core step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% |
+| power (uW) | <= 1 | 0.328 | | | | |
+| disabled power (uW, own row) | <= 0.01 | 0.104 | | | | |
+
+ss_cold runs near 100 kHz: the NDBB keeps 0.53x of the timing current there, the PDBB gives the
+PMOS no forward bias, and the ring's PMOS and lvt NMOS edges are slow at 0 C. sf runs at about
+212 kHz for the same PMOS reason. Eighteen of the twenty mismatch samples at tt gave a value; two
+still drifted after 60 us.
+
+## Attempts at missed limits
+
+Attempt 1 (all rows): `signoff run signoff/gridos.toml` of 2026-12-23, the first circuit.
+
+| row | figure | change that came next |
+|---|---|---|
+| tuning_span | 139 kHz at tt, 155 kHz at fs | window and varactor resized with the new ring |
+| process_spread_pct | fs +78%; ss and sf under 150 kHz | ring rebuilt so the timing edge ends on the NMOS pair's trip |
+| function (corners) | no value at ss_cold, sf, ff_hot | Wilson shifter; benches that end themselves |
+| startup | no value at any corner | as function |
+| st_high_margin | 54 mV at fs | trigger resized |
+
+Attempt 2 (all rows): `signoff run signoff/gridos.toml` of 2026-12-24, this revision (figures
+above). tuning_span 142 kHz at tt, 25 kHz at sf; process_spread_pct fs +21%, ff +44%, sf about
+-72%; st_high_margin 41 to 91 mV; startup 79.9 us at ff_hot only. The changes that come next:
+a PDBB that follows the PMOS (or, failing that, a fixed strong forward bias of the PMOS wells),
+an NDBB whose well driver settles in tens of us, and fewer PMOS edges in the loop.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at slow and cold (ss_cold), fast and hot
+at low supply (ff, 70 C, 1.62 V, 0.34 V), and the passives against the transistors (res and cap
+high at ff, 70 C; low at ss, 0 C), from signoff/crossings/crossings.toml. It has not been run on
+this revision; no crossing result is recorded yet.
