@@ -76,7 +76,8 @@ simulated from its drawn layout.
      - Medium
      - Benches start from the operating point and end themselves once they have enough
        fresh edges (stop and resume), with a hard cap.
-     - .ci/run prints its wall time. The whole signoff run took 25 minutes on 8 cores.
+     - .ci/run prints its wall time: 1340 s on a clean clone (8 cores), 25 minutes for the
+       whole signoff run in the work tree.
    * - DR11
      - The trigger's falling trip follows the PMOS.
      - High

@@ -46,7 +46,7 @@ measured, and the reason is in signoff/pending.
 | tuning span | >= 200 kHz | 142 kHz | no value | 464 kHz | 25 kHz | 183 kHz | open |
 | reversals | 0 | 0 | no value | 0 | 0 | 0 | open at ss_cold |
 | linearity (INL) | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% | open at ss_cold |
-| start-up | <= 200 us | no value | no value | 79.9 us | no value | no value | open |
+| start-up | <= 200 us | no value | no value | no value | no value | no value | open (ff_hot settled at 79.9 us in a longer run) |
 | rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% | open at ss_cold |
 | rail edges | 0 | 0 | no value | 1 | 0 | 0 | open |
 | power | <= 1 uW | 0.328 uW | | | | | met |
@@ -56,7 +56,7 @@ measured, and the reason is in signoff/pending.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1521 um2, NDBB
 1905 um2, PDBB 631 um2 (`signoff run signoff/core.toml`). The whole `signoff run` of
-signoff/gridos.toml took 25 minutes on 8 cores.
+signoff/gridos.toml took 25 minutes on 8 cores, and `.ci/run` on a clean clone 1340 s.
 
 ![The drawn core](doc/plots/core.png)
 

@@ -299,7 +299,7 @@ rest schematic:
 | tuning span (kHz) | >= 200 | 142 | no value | 464 | 25 | 183 |
 | INL | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% |
 | reversals | 0 | 0 | no value | 0 | 0 | 0 |
-| start-up (us) | <= 200 | no value | no value | 79.9 | no value | no value |
+| start-up (us) | <= 200 | no value | no value | 79.9 (120 us run) | no value | no value |
 | rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% |
 | rail edges | 0 | 0 | no value | 1 | 0 | 0 |
 | core step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% |
@@ -331,7 +331,25 @@ an NDBB whose well driver settles in tens of us, and fewer PMOS edges in the loo
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at slow and cold (ss_cold), fast and hot
-at low supply (ff, 70 C, 1.62 V, 0.34 V), and the passives against the transistors (res and cap
-high at ff, 70 C; low at ss, 0 C), from signoff/crossings/crossings.toml. It has not been run on
-this revision; no crossing result is recorded yet.
+`make crossings` runs each block's shortest bench once at slow and cold (ss_cold: ss, 0 C,
+1.62 V, 0.34 V), fast and hot at low supply (ff_hot_low: ff, 70 C, 1.62 V, 0.34 V), and the
+passives against the transistors (ff_rc_high: ff, 70 C, res and cap high; ss_rc_low: ss, 0 C,
+res and cap low), from signoff/crossings/crossings.toml, every block as its schematic. Run of
+2026-12-24 on this revision:
+
+| bench | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| st_dc V_M+ / V_M- (mV) | 285 / 18 | 271 / 227 | 282 / 237 | 285 / 18 |
+| ring_load | under 8 periods in 60 us | no figure (bench lacked may_fail, mended since) | as ff_hot_low | under 8 periods in 60 us |
+| follower_dc VCTRL 0 / 0.9 V (V), headroom (mV) | 0.960 / 1.343, 277 | 0.807 / 1.197, 423 | 0.854 / 1.251, 729 | 0.960 / 1.340, 280 |
+| varactor_cv predicted INL | 8.6% | 4.9% | 8.1% | 8.4% |
+| ndbb_dc VBN (mV), residual | 290, 0.53x | 26, +44% | 11, +105% | 290, 0.53x |
+| pdbb_dc VBP (mV) | 226 | 243 | 255 | 226 |
+| ls_edge delays (ns), power at the corner's rate | 232 / 290, 60 nW at 0.5 MHz | 24 / 57, 658 nW at 4 MHz | 18 / 46, 1115 nW at 4 MHz | as ss_cold, 0 edge errors |
+| mid (whole converter) | under 11 edges in 60 us | 1888 kHz, full swing | 2387 kHz, full swing | under 11 edges in 60 us |
+
+Nothing stops working at the crossings that does not already fail at ss_cold or ff_hot: the ring
+is too slow at 0 C with the slow process (ss_cold's own miss), the trigger's V_M- falls to 18 mV
+there (st_low_margin), and the predicted INL at ss_cold and with the passives high reaches
+8.1 to 8.6%. No crossing is kept as a row yet; these misses are listed in signoff/pending under
+the rows they share with ss_cold.
