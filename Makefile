@@ -17,12 +17,12 @@ help:
 	@echo "make layout                          GDS of the drawn core into build/gds (make layout-png: doc/plots/core.png)"
 	@echo "make crossings                       block benches at the crossings of the ranges, outside CI"
 
-sim:
+sim: layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: unknown bench '$(BENCH)'; one of: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown corner '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-run:
+run: layout
 	signoff sim $(CONFIG) mid --corner tt
 
 test:

@@ -4,11 +4,11 @@ gridos level shifter and enable buffer: edges, power, static current, crowbar, V
 .param vcore=0.35
 .param tedge=20n vrip=0.1 rsrc=10
 
-* Copies: A a 50 % clock on a clean rail, then parked high and low; B the 50 % clock with VDDH
-* ripple; C the ring's short pulse (INA high 10 % of the period) on a clean rail; F the short pulse
-* with ripple; G the 50 % clock with both inputs high for a fifth of the period around each edge,
-* as a slow ring edge leaves them; D the enable buffer on the rippled rail; E the enable buffer
-* on clean rails. The
+* Copies: A INA high 25 % of the period (the ring's SP duty at tt) on a clean rail, then parked
+* high and low; B the same with VDDH ripple; C a short pulse (INA high 10 %) on a clean rail; F the
+* short pulse with ripple; G the 25 % clock with both inputs high for a tenth of the period around
+* each edge, as a slow ring edge leaves them; H a 50 % clock; D the enable buffer on the rippled
+* rail; E the enable buffer on clean rails. The
 * clock runs at the ring's planned frequency for the corner's temperature (0.5 MHz at 0 C, 1.7 MHz
 * at 27 C, 4 MHz at 70 C); the control section sets the sources. Every shifter is driven by two
 * core inverters, loaded by a dfrtp_1 clock pin (D and RESET_B high) and 10 fF, and has 1 fF of
@@ -79,6 +79,16 @@ xdg2 sgb ing vdl vbn coreinv
 xlsg vhg 0 ing inbg outg vbn gridos_ls
 X_ffg outg vhg vhg 0 0 vhg vhg qg sky130_fd_sc_hd__dfrtp_1
 clg outg 0 10f
+
+* H: 50 % clock, clean rail
+vhh vhh 0 {vdd}
+vsh sh 0 pulse(0 {vcore} 100n {tedge} {tedge} 274n 588n)
+vshb shb 0 pulse({vcore} 0 100n {tedge} {tedge} 274n 588n)
+xdh1 sh inbh vdl vbn coreinv
+xdh2 shb inh vdl vbn coreinv
+xlsh vhh 0 inh inbh outh vbn gridos_ls
+X_ffh outh vhh vhh 0 0 vhh vhh qh sky130_fd_sc_hd__dfrtp_1
+clh outh 0 10f
 
 * D: enable buffer on its own rippled rail, EN from a kit inverter on that rail
 vrd rd 0 pulse({vdd-vrip/2} {vdd+vrip/2} 13n 1n 1n 24n 50n)
@@ -151,6 +161,16 @@ cwg7 xlsg.ps 0 1f
 cwg8 xlsg.ns 0 1f
 cwg9 xlsg.t 0 1f
 cwg10 xlsg.u 0 1f
+cwh1 inh 0 1f
+cwh2 inbh 0 1f
+cwh3 xlsh.a 0 1f
+cwh4 xlsh.m 0 1f
+cwh5 xlsh.x 0 1f
+cwh6 xlsh.s 0 1f
+cwh7 xlsh.ps 0 1f
+cwh8 xlsh.ns 0 1f
+cwh9 xlsh.t 0 1f
+cwh10 xlsh.u 0 1f
 
 .control
 * clock for the corner: the ring's planned frequency at this temperature
@@ -165,7 +185,8 @@ let per = 1/fclk
 let vc = @vdl[dc]
 let t0 = 100n
 let te = 20n
-let thi = per/2 - te
+let thi = per/4 - te
+let thh = per/2 - te
 let tsh = per/10 - te
 let tpark = t0 + 6*per
 let tpk = 3u
@@ -177,9 +198,9 @@ if tend < 8.6u
   let tend = 8.6u
 end
 let mvc = -vc
-let tov = per/5
+let tov = per/10
 let tg0 = t0 + tov
-let tghi = per/2 - 2*tov - te
+let tghi = per/4 - 2*tov - te
 alter @vsa[pulse] = [ 0 $&vc $&t0 $&te $&te $&thi $&per 6 ]
 alter @vsab[pulse] = [ $&vc 0 $&t0 $&te $&te $&thi $&per 6 ]
 alter @vpa[pulse] = [ 0 $&vc $&tpark $&te $&te $&tpk 1 1 ]
@@ -192,12 +213,13 @@ alter @vsf[pulse] = [ 0 $&vc $&t0 $&te $&te $&tsh $&per ]
 alter @vsfb[pulse] = [ $&vc 0 $&t0 $&te $&te $&tsh $&per ]
 alter @vsg[pulse] = [ 0 $&vc $&tg0 $&te $&te $&tghi $&per ]
 alter @vsgb[pulse] = [ $&vc 0 $&t0 $&te $&te $&thi $&per ]
+alter @vsh[pulse] = [ 0 $&vc $&t0 $&te $&te $&thh $&per ]
+alter @vshb[pulse] = [ $&vc 0 $&t0 $&te $&te $&thh $&per ]
 
 save v(vdl) v(vbn) v(ina) v(inba) v(outa) v(vha) i(vha) v(xlsa.x) v(xlsa.s)
-save v(inb) v(outb) v(vhb) v(inc) v(outc) v(inf) v(outf) v(vhf) v(ing) v(outg)
+save v(inb) v(outb) v(vhb) v(inc) v(outc) v(inf) v(outf) v(vhf) v(ing) v(outg) v(inh) v(outh)
 save v(enb) v(enl) v(enlb) i(vhe) i(vle)
-save @m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlsa.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xlsa.xmna.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlsa.xmna.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xlsa.xmpx.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlsa.xmnx.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xlsa.xp1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xlsa.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xlsa.xp2.msky130_fd_pr__pfet_01v8[id] @m.xlsa.xn2.msky130_fd_pr__nfet_01v8[id]
@@ -274,8 +296,8 @@ meas tran ia avg i(vha) from=$&tp1 to=$&tp2
 let power_nw = -ia*vh*1e9
 
 * A: crowbar charge, the current that a node's pull-up and pull-down pass together, summed over
-* the Wilson's two nodes and the four stages, in the half periods of the fourth period
-let ipa = abs(@m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xlsa.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id])
+* the Wilson's two nodes and the four stages, over the fourth period's rising and falling edges
+let ipa = abs(@m.xlsa.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
 let ina_ = abs(@m.xlsa.xmna.msky130_fd_pr__nfet_01v8_lvt[id])
 let ipx = abs(@m.xlsa.xmpx.msky130_fd_pr__pfet_01v8_lvt[id])
 let inx = abs(@m.xlsa.xmnx.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -292,7 +314,7 @@ let cbs = (ip1 + in1 - abs(ip1 - in1))/2 + (ip2 + in2 - abs(ip2 - in2))/2
 let cbo = (ip3 + in3 - abs(ip3 - in3))/2 + (ipo + ino - abs(ipo - ino))/2
 let cb = cbw + cbs + cbo
 let tc0 = t0 + 3*per
-let tc1 = tc0 + per/2
+let tc1 = tc0 + per/4
 let tc2 = tc0 + per
 meas tran qcr integ cb from=$&tc0 to=$&tc1
 meas tran qcf integ cb from=$&tc1 to=$&tc2
@@ -326,12 +348,12 @@ print fkhz vbn_mv input_edge_ns delay_rise_ns delay_fall_ns swing_pct power_nw
 print crowbar_rise_fc crowbar_fall_fc crowbar_fc vm_plus_v vm_minus_v hysteresis_mv
 print static_high_na static_low_na static_na park_high_v park_low_v
 
-* B, C, F, G: output crossings of half the local rail between the mid-low points of periods 2 and
-* 14, where the source schedules 12 rising and 12 falling edges; an error is any crossing more
-* or less. The input check counts crossings of 0.8 VDDL on INA the same way, so that a runt
+* B, C, F, G, H: output crossings of half the local rail from just before the third to just before
+* the fifteenth rising input edge, where the source schedules 12 rising and 12 falling edges; an
+* error is any crossing more or less. The input check counts crossings of 0.8 VDDL on INA the same way, so that a runt
 * input pulse from the stand-in is reported as an input fault and not as the shifter's.
 let n = length(time)
-let tw1 = t0 + per + per*0.75
+let tw1 = t0 + 2*per - te/2
 let tw2 = tw1 + 12*per
 let tt = time[1,n-1]
 let win = (tt ge tw1) * (tt le tw2)
@@ -339,19 +361,23 @@ let ob = (v(outb) - 0.5*v(vhb)) gt 0
 let oc = v(outc) gt $&half
 let of = (v(outf) - 0.5*v(vhf)) gt 0
 let og = v(outg) gt $&half
+let oh = v(outh) gt $&half
 let vq = 0.8*vc
 let ib = v(inb) gt $&vq
 let ic = v(inc) gt $&vq
 let if_ = v(inf) gt $&vq
 let ig = v(ing) gt $&vq
+let ih = v(inh) gt $&vq
 let dob = ob[1,n-1] - ob[0,n-2]
 let doc = oc[1,n-1] - oc[0,n-2]
 let dof = of[1,n-1] - of[0,n-2]
 let dog = og[1,n-1] - og[0,n-2]
+let doh = oh[1,n-1] - oh[0,n-2]
 let dib = ib[1,n-1] - ib[0,n-2]
 let dic = ic[1,n-1] - ic[0,n-2]
 let dif = if_[1,n-1] - if_[0,n-2]
 let dig = ig[1,n-1] - ig[0,n-2]
+let dih = ih[1,n-1] - ih[0,n-2]
 let nrb = floor(mean((dob gt 0.5) * win)*length(win) + 0.5)
 let nfb = floor(mean((dob lt -0.5) * win)*length(win) + 0.5)
 let nrc = floor(mean((doc gt 0.5) * win)*length(win) + 0.5)
@@ -360,16 +386,21 @@ let nrf = floor(mean((dof gt 0.5) * win)*length(win) + 0.5)
 let nff = floor(mean((dof lt -0.5) * win)*length(win) + 0.5)
 let nrg = floor(mean((dog gt 0.5) * win)*length(win) + 0.5)
 let nfg = floor(mean((dog lt -0.5) * win)*length(win) + 0.5)
+let nrh = floor(mean((doh gt 0.5) * win)*length(win) + 0.5)
+let nfh = floor(mean((doh lt -0.5) * win)*length(win) + 0.5)
 let nib = floor(mean((dib gt 0.5) * win)*length(win) + mean((dib lt -0.5) * win)*length(win) + 0.5)
 let nic = floor(mean((dic gt 0.5) * win)*length(win) + mean((dic lt -0.5) * win)*length(win) + 0.5)
 let nif = floor(mean((dif gt 0.5) * win)*length(win) + mean((dif lt -0.5) * win)*length(win) + 0.5)
 let nig = floor(mean((dig gt 0.5) * win)*length(win) + mean((dig lt -0.5) * win)*length(win) + 0.5)
+let nih = floor(mean((dih gt 0.5) * win)*length(win) + mean((dih lt -0.5) * win)*length(win) + 0.5)
 let edge_errors = abs(nrb - 12) + abs(nfb - 12)
 let short_edge_errors = abs(nrc - 12) + abs(nfc - 12)
 let ripple_short_edge_errors = abs(nrf - 12) + abs(nff - 12)
 let overlap_edge_errors = abs(nrg - 12) + abs(nfg - 12)
-let input_edge_errors = abs(nib - 24) + abs(nic - 24) + abs(nif - 24) + abs(nig - 24)
-print edge_errors short_edge_errors ripple_short_edge_errors overlap_edge_errors input_edge_errors
+let half_duty_edge_errors = abs(nrh - 12) + abs(nfh - 12)
+let input_edge_errors = abs(nib - 24) + abs(nic - 24) + abs(nif - 24) + abs(nig - 24) + abs(nih - 24)
+print edge_errors short_edge_errors ripple_short_edge_errors overlap_edge_errors half_duty_edge_errors
+print input_edge_errors
 
 * D: enable levels averaged over ten ripple periods with EN high, then low, and the ripple
 * left on the core-rail outputs; E: leakage on clean rails in both states

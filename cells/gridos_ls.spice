@@ -4,19 +4,18 @@
 * 1.2 nA/um with the body on VSS and 12 nA/um with it at VDDL.
 
 * Wilson mirror
-* INA, the ring's short pulse, pulls A down and MPX charges X at several times INA's current.
-* INB pulls X down once MPA and MPA2 have lifted A and cut MPX. Each state ends with the
-* conducting input's path cut, so neither draws more than leakage.
-* inputs: two fingers, shared drain; L = 0.5 gives 2.4x L = 0.15 at ss, 0 C
-XMNA A INA VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1 ps=9.16 pd=5
+* INA, the ring's short pulse, pulls A down and MPX charges X at two to three times INA's current.
+* INB pulls X down once MPA has lifted A and cut MPX. Each state ends with the conducting input's
+* path cut, so neither draws more than leakage. The mirror ratio is fixed: a ratio switched by
+* the output state sped up the falling edge but made the mirror oscillate while both inputs
+* were high, as they are around a slow ring edge.
+* INA input: 1.5x INB's for the short pulse; two fingers, shared drain
+XMNA A INA VSS VBN sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.5 ps=13.16 pd=7
+* INB input: L = 0.5 gives 2.4x L = 0.15 at ss, 0 C; two fingers, shared drain
 XMNX X INB VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1 ps=9.16 pd=5
-* mirror diode
-XMPM M M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 as=0.37 ad=0.37 ps=3.1 pd=3.1
-* rising edge: L = 1 carries a tenth of MPM, so X gets most of it
-XMPA A M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* falling edge: MPM's twin, switched in by U while X is high
-XMPA2 A M PA2 VDDH sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 as=0.37 ad=0.37 ps=3.1 pd=3.1
-XPA2S PA2 U VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* mirror 1:4 in width, 1:3 to 1:2 in current over corners (MPA sees the larger drain voltage)
+XMPA A M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMPM M M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
 * output device: lvt, X tops out 0.3 V under VDDH; minimum gate on A
 XMPX X A M VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
@@ -46,7 +45,7 @@ XN2 T S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=
 * minimum inverter
 XP3 U T VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XN3 U T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* output: 10 fF and a dfrtp_1 clock pin in 1 ns
+* output: 10 fF and a dfrtp_1 clock pin in under 1 ns
 XPO OUT U VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XNO OUT U VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends gridos_ls

@@ -36,7 +36,8 @@ charge is set by NMOS devices that the NDBB holds across corners.
 
 All figures are from `signoff run signoff/gridos.toml` of 2026-12-24 (the run that `make check`
 makes), with the ring and both generators simulated from their extracted layout and the other
-blocks from their schematics. "no value" means the bench ran but its output could not be
+blocks from their schematics; power and mid-scale frequency at tt were run again with
+`signoff sim` after the level shifter's last change (0.339 uW, 769 kHz). "no value" means the bench ran but its output could not be
 measured, and the reason is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
@@ -49,7 +50,7 @@ measured, and the reason is in signoff/pending.
 | start-up | <= 200 us | no value | no value | no value | no value | no value | open (ff_hot settled at 79.9 us in a longer run) |
 | rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% | open at ss_cold |
 | rail edges | 0 | 0 | no value | 1 | 0 | 0 | open |
-| power | <= 1 uW | 0.328 uW | | | | | met |
+| power | <= 1 uW | 0.339 uW | | | | | met |
 | power disabled (own row) | <= 0.01 uW | 0.104 uW | | | | | open |
 | agreement | <= 5% | | | | | | model not built |
 | core-rail step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% | printed |

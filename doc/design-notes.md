@@ -268,29 +268,54 @@ Failures met when the blocks were put together, oldest first.
 gridos_ls is now the Wilson-mirror level shifter of the specification, with nfet_01v8_lvt inputs
 whose bodies sit on VBN in the core p-well (a new port): at ss, 0 C an lvt input with its body on
 VSS carries 1.2 nA/um at 0.34 V of gate drive, against 12 nA/um with its body at VDDL. INA takes
-the ring's short pulse (SN, high during the reset) and pulls the Wilson's input node down; the
-mirror (1:3) charges X at three times the input current; INB pulls X down once the input side
-has cut the mirror, so both states end with the conducting input's path cut. X drives a VDDH
-Schmitt buffer whose two sides are starved by diodes while X ramps (the P diode's drop is the
-hysteresis), then a feedback stage and a tapered output into the dfrtp_1 clock pin and 10 fF.
-The first circuit's pulse-set NOR latch, which was not the specified block, is gone.
+the ring's short pulse (SN, high during the reset) and pulls the Wilson's input node A down, and
+the mirror (fixed 1:4) charges X at two to three times the input current; INB pulls X down once
+A has risen and cut the mirror, so both parked states draw only leakage. X drives a VDDH Schmitt
+buffer whose two sides are starved by diodes while X ramps (the feedback stage shorts the diode
+of the side that holds the output), then a tapered output into the dfrtp_1 clock pin and 10 fF.
 
-ls_edge at tt (schematic, `signoff sim signoff/gridos.toml ls_edge --corner tt`, run of
-2026-12-24): 42 ns rising and 102 ns falling delay, 296 nW at 1.7 MHz with its load (budget
-350 nW), 1.4 to 1.6 nA static, 11 fC of crowbar charge per edge, full swing, Schmitt trip levels
-at 1.40 and 0.47 V. In the converter it gives one output edge per ring period at tt, fs, sf and
-in the ripple bench at tt, sf and fs; at ff_hot the ripple bench counts one extra edge. The
-shifter's figures at the other corners are not recorded (ls_edge has no row in the
-configuration). The enable buffer is the first circuit's.
+ls_edge, schematic, every corner (`signoff sim signoff/gridos.toml ls_edge --corner C`, run of
+2026-12-24); the clock runs at the ring's planned rate for the corner's temperature:
 
-The first shifter ring drive gave SN and SP a 0.27 V pulse: SY is high only for the reset, about
-a fifth of the period, and the buffers' lvt NMOS (W = 1 and 2) could not follow it. Fix: NMOS of
-W = 8 and 4 in the buffers, so the pulse reaches both rails.
+| figure | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| clock (kHz) | 1700 | 500 | 4000 | 1700 | 1700 |
+| delay rise / fall (ns) | 34.5 / 205 | 242 / 1274 | 11.2 / 47.6 | 47.2 / 169 | 56.9 / 244 |
+| power with its load (nW) | 334 | 77 | 1189 | 320 | 383 |
+| crowbar rise / fall (fC) | 5.8 / 29.1 | 4.2 / 29.9 | 17.1 / 45.8 | 4.4 / 32.4 | 10.8 / 36.7 |
+| Schmitt hysteresis (mV) | 924 | 1020 | 922 | 1047 | 877 |
+| edge errors: 25% clock, 10% pulse, ripple, overlap | 0 | 0 | 0 | 0 | 0 |
+| edge errors, 50% clock | 0 | 24 | 0 | 0 | 0 |
+
+Cutting the maximum step from 0.5 ns to 0.05 ns changed no edge count at tt, sf, fs or ff_hot
+and moved delays by at most 0.6 ns (shortened runs, plain ngspice outside the project); at
+ss_cold the step was cut to 0.1 ns only. Eight mismatch samples at tt gave no edge error on the
+ring's duty, but one drew 366 nW (budget 350 nW) and one missed every edge of the 50% clock. The
+50% clock at ss_cold misses because the falling edge relies on the mirror lifting A with INB's
+current (26 nA at ss_cold's VBN); the ring's SN is high only during the reset, so the converter
+does not use that duty. In the converter at tt the shifter gives one FOUT edge per ring period
+(mid at tt: 769 kHz, full swing; ripple at tt: no edge error; power at tt 0.339 uW, each from
+`signoff sim signoff/gridos.toml BENCH --corner tt` after the last change).
+
+Failures met, each with its fix:
+1. A six-transistor Schmitt buffer at L = 1 put 10 fF on X and drew up to 13 uA while X ramped
+   (600 to 800 nW in all). Fix: diode-starved sides switched by the feedback stage.
+2. Equal inputs with a 1:1 mirror missed the 59 ns short pulse at fs: X rose at 25 mV/ns and the
+   trip sat near X's top. Fix: INA 1.5 times INB, a 1:4 mirror, an hvt input PMOS in the buffer.
+3. A mirror ratio switched by the output state met power and the 50% clock, but oscillated when
+   both inputs were high (extra FOUT edges at sf in the converter). Fix: a fixed ratio, which
+   costs the power and the slow falling edge above.
+4. The ring's first buffers gave SN and SP a 0.27 V pulse: SY is high only for the reset, about a
+   fifth of the period, and their lvt NMOS (W = 1 and 2) could not follow it. Fix: NMOS of W = 8
+   and 4 in the buffers, so the pulse reaches both rails.
+
+The enable buffer is the first circuit's.
 
 ## Results of this revision
 
 `signoff run signoff/gridos.toml` of 2026-12-24 (25 minutes on 8 cores), core extracted, the
-rest schematic:
+rest schematic, before the shifter's mirror ratio was made fixed (that change moved the power
+at tt from 0.328 to 0.339 uW and mid at tt from 770 to 769 kHz):
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
@@ -303,7 +328,7 @@ rest schematic:
 | rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% |
 | rail edges | 0 | 0 | no value | 1 | 0 | 0 |
 | core step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% |
-| power (uW) | <= 1 | 0.328 | | | | |
+| power (uW) | <= 1 | 0.328 (0.339 after the shifter's last change) | | | | |
 | disabled power (uW, own row) | <= 0.01 | 0.104 | | | | |
 
 ss_cold runs near 100 kHz: the NDBB keeps 0.53x of the timing current there, the PDBB gives the
