@@ -36,28 +36,30 @@ charge is set by NMOS devices that the NDBB holds across corners.
 
 All figures are from `signoff run signoff/gridos.toml` of 2026-12-24 (the run that `make check`
 makes), with the ring and both generators simulated from their extracted layout and the other
-blocks from their schematics; power and mid-scale frequency at tt were run again with
-`signoff sim` after the level shifter's last change (0.339 uW, 769 kHz). "no value" means the bench ran but its output could not be
+blocks from their schematics; the mid-scale frequencies, power and start-up are from the
+clean-clone `.ci/run` of the same day after the level shifter's last change (commit 29cf1eb),
+the other rows moved by under 2% in that run. "no value" means the bench ran but its output could not be
 measured, and the reason is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
 |---|---|---|---|---|---|---|---|
 | function (swing) | >= 90% | 100% | no value | 100% | no value | 100% | met at tt (function_tt), open elsewhere |
-| mid-scale frequency, 27 C | | 770 kHz | no value (ss) | 1112 kHz (ff) | about 212 kHz | 928 kHz | process spread open |
+| mid-scale frequency, 27 C | | 769 kHz | 386 kHz (ss) | 1111 kHz (ff) | about 212 kHz | 924 kHz | process spread open |
 | tuning span | >= 200 kHz | 142 kHz | no value | 464 kHz | 25 kHz | 183 kHz | open |
 | reversals | 0 | 0 | no value | 0 | 0 | 0 | open at ss_cold |
 | linearity (INL) | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% | open at ss_cold |
-| start-up | <= 200 us | no value | no value | no value | no value | no value | open (ff_hot settled at 79.9 us in a longer run) |
+| start-up | <= 200 us | no value | no value | 4.6 us | no value | no value | open |
 | rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% | open at ss_cold |
 | rail edges | 0 | 0 | no value | 1 | 0 | 0 | open |
 | power | <= 1 uW | 0.339 uW | | | | | met |
 | power disabled (own row) | <= 0.01 uW | 0.104 uW | | | | | open |
 | agreement | <= 5% | | | | | | model not built |
 | core-rail step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% | printed |
+| mismatch (stretch) | sigma/mean <= 5% | 31% over 20 samples | | | | | printed |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1521 um2, NDBB
 1905 um2, PDBB 631 um2 (`signoff run signoff/core.toml`). The whole `signoff run` of
-signoff/gridos.toml took 25 minutes on 8 cores, and `.ci/run` on a clean clone 1340 s.
+signoff/gridos.toml took 25 minutes on 8 cores, and `.ci/run` on a clean clone 714 to 1340 s.
 
 ![The drawn core](doc/plots/core.png)
 

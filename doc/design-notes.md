@@ -331,10 +331,12 @@ at tt from 0.328 to 0.339 uW and mid at tt from 770 to 769 kHz):
 | power (uW) | <= 1 | 0.328 (0.339 after the shifter's last change) | | | | |
 | disabled power (uW, own row) | <= 0.01 | 0.104 | | | | |
 
-ss_cold runs near 100 kHz: the NDBB keeps 0.53x of the timing current there, the PDBB gives the
+The clean-clone run after the shifter's last change (commit 29cf1eb) measured ss at 27 C at
+386 kHz (-50%), start-up at ff_hot in 4.6 us, and a mismatch sigma/mean of 31% over the twenty
+samples at tt: the NDBB's cancellation of native against 01v8 shifts assumes matched devices,
+and mismatch undoes it. ss_cold runs near 100 kHz: the NDBB keeps 0.53x of the timing current there, the PDBB gives the
 PMOS no forward bias, and the ring's PMOS and lvt NMOS edges are slow at 0 C. sf runs at about
-212 kHz for the same PMOS reason. Eighteen of the twenty mismatch samples at tt gave a value; two
-still drifted after 60 us.
+212 kHz for the same PMOS reason.
 
 ## Attempts at missed limits
 
