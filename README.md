@@ -37,8 +37,9 @@ charge is set by NMOS devices that the NDBB holds across corners.
 All figures are from `signoff run signoff/gridos.toml` of 2026-12-24 (the run that `make check`
 makes), with the ring and both generators simulated from their extracted layout and the other
 blocks from their schematics; the mid-scale frequencies, power and start-up are from the
-clean-clone `.ci/run` of the same day after the level shifter's last change (commit 29cf1eb),
-the other rows moved by under 2% in that run. "no value" means the bench ran but its output could not be
+clean-clone `.ci/run` of the same day after the level shifter's last change (commit 29cf1eb);
+in that run the spans and INL moved by under 2% and the rail-rejection shifts stayed under
+0.2%. "no value" means the bench ran but its output could not be
 measured, and the reason is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
