@@ -2,7 +2,6 @@ gridos device study: subthreshold current against forward body bias
 * Each device at |VGS| = |VDS| = VDDL, body swept over the forward range 0..VDDL;
 * the curves go to devices_n.txt and devices_p.txt for gridos.devices.
 * NMOS bodies rise from VSS, PMOS bodies fall from VDDL (forward bias only).
-.param vcore=0.35
 
 vdl vdl 0 {vcore}
 * body sources follow the sweep fraction, so the range is 0..VDDL at every corner

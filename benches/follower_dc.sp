@@ -1,5 +1,4 @@
 gridos follower: control window, bias headroom and disabled current
-.param vcore=0.35
 
 vvddh vddh 0 {vdd}
 ven en 0 {vdd}

@@ -1,7 +1,6 @@
 gridos level shifter and enable buffer: edges, power, static current, crowbar, VDDH ripple
 * Starts at the operating point with INA low and INB high in every shifter copy (X low, OUT low),
 * the NDBB enabled, and EN low (D) or high (E) for the enable buffers.
-.param vcore=0.35
 .param tedge=20n vrip=0.1 rsrc=10
 
 * Copies: A INA high 25 % of the period (the ring's SP duty at tt) on a clean rail, then parked

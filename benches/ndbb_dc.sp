@@ -1,6 +1,5 @@
 gridos NDBB: VBN from disabled into the core p-well load, supply current, timing NMOS current
 * Starts disabled (operating point with ENLB high, VBN at VSS); ENLB falls at 5 us.
-.param vcore=0.35
 
 * rails; the timing NMOS has its own supply so that VDDL carries the generator alone
 vdl vdl 0 {vcore}
@@ -37,8 +36,9 @@ let voff = -1
 let iring = 1
 
 * timing NMOS current at tt with this generator, nA, from
-* signoff sim signoff/gridos.toml ndbb_dc --corner tt (i_timing_na of that run)
-let itt_na = 21.80
+* signoff sim signoff/gridos.toml ndbb_dc --corner tt (i_timing_na of that run);
+* run ndbb3: the generator written in its drawn fingers and re-balanced (was 21.80)
+let itt_na = 20.57
 
 let half = v(vdl)[0] / 2
 meas tran ten when v(enlb)=$&half fall=1

@@ -1,7 +1,6 @@
 gridos power: both rails, both input ends, enabled over whole periods and disabled
 * e0 and e9 run enabled from their operating point with OUTA held at VSS; d0 and d9 sit disabled.
 * Each converter has its own rail sources, so every supply current is its own.
-.param vcore=0.35
 .include $ROOT/cells/gridos.spice
 .include $ROOT/cells/wires.spice
 

@@ -1,6 +1,6 @@
 gridos railstep: frequency shift for a 10 mV step of the core rail, at mid-scale
 * Two converters, one at vcore and one 10 mV above, both settled from the operating point.
-.param vcore=0.35 vin=0.45
+.param vin=0.45
 .include $ROOT/cells/gridos.spice
 .include $ROOT/cells/wires.spice
 

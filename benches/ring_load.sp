@@ -1,9 +1,9 @@
 gridos ring_load: the ring on the real varactor pair and follower, both input ends
 * Starts from the operating point, enabled, with OUTA at VSS so each ring starts a ramp, and
-* ends once both rings have eight periods.
+* ends once both rings have eight periods after the first 16 us (the wells' equilibrium moves
+* under the rings' switching, and the converter's benches wait as long).
 * Prints frequency, the shares of the period, OUTA's top, the timing NMOS's drain headroom,
 * and the ripple and mean shift of VCTRL against a follower whose varactors are held still.
-.param vcore=0.35
 .include $ROOT/cells/wires.spice
 
 vddh vddh 0 {vdd}
@@ -44,24 +44,24 @@ csn9 sn9 0 2f
 
 .ic v(outa0)=0 v(outa9)=0
 .control
-save v(outa0) v(xr0.sx) v(xr0.sy) v(xr0.mb) v(xr9.sy) v(vctrl0) v(vctrl9) v(vctrls) v(vddl)
+save v(outa0) v(outa9) v(xr0.sx) v(xr0.sy) v(xr0.mb) v(xr9.sx) v(xr9.sy) v(vctrl0) v(vctrl9) v(vctrls) v(vddl)
 
-* run in 2 us pieces until both rings have eight periods, at most 60 us
+* run in 2 us pieces until both rings have eight periods after 16 us, at most 200 us
 let piece = 2u
 let tnext = piece
 let enough = -1
 stop when time > $&tnext
-tran 2n 60u
+tran 2n 200u
 while enough < 0
   let half = v(vddl)[0] / 2
   let enough0 = -1
-  meas tran enough0 when v(xr0.sy)=$&half fall=9
-  meas tran enough when v(xr9.sy)=$&half fall=9
+  meas tran enough0 when v(xr0.sy)=$&half fall=9 td=16u
+  meas tran enough when v(xr9.sy)=$&half fall=9 td=16u
   let tlast = time[length(time) - 1]
   if enough0 < 0
     let enough = -1
   end
-  if enough < 0 and tlast < 59.9u
+  if enough < 0 and tlast < 199.9u
     delete all
     let tnext = tnext + piece
     stop when time > $&tnext
@@ -76,12 +76,12 @@ let ta0 = -1
 let tb0 = -1
 let ta9 = -1
 let tb9 = -1
-meas tran ta0 when v(xr0.sy)=$&half fall=3
-meas tran tb0 when v(xr0.sy)=$&half fall=8
-meas tran ta9 when v(xr9.sy)=$&half fall=3
-meas tran tb9 when v(xr9.sy)=$&half fall=8
+meas tran ta0 when v(xr0.sy)=$&half fall=3 td=16u
+meas tran tb0 when v(xr0.sy)=$&half fall=8 td=16u
+meas tran ta9 when v(xr9.sy)=$&half fall=3 td=16u
+meas tran tb9 when v(xr9.sy)=$&half fall=8 td=16u
 if ta0 < 0 or tb0 < 0 or ta9 < 0 or tb9 < 0
-  echo "ERROR: fewer than eight ring periods in 60 us"
+  echo "ERROR: fewer than eight ring periods in 200 us"
   quit 1
 end
 let period0 = (tb0 - ta0) / 5
@@ -101,6 +101,21 @@ let reset_share_pct = 100 * (t_low - t_reset) / period0
 let trigger_rise_pct = 100 * (t_back - t_low) / period0
 let driver_fall_pct = 100 * (t_next - t_back) / period0
 let pmos_share_pct = driver_rise_pct + trigger_rise_pct
+
+* charge phase of each input end: SY falling (the reset lets go) to SX falling (the trigger's
+* rising trip), and OUTA's levels at both ends
+meas tran t_trip9 when v(xr9.sx)=$&half fall=1 td=$&ta9
+let charge_ns_0 = 1e9 * (t_trip - ta0)
+let charge_ns_0p9 = 1e9 * (t_trip9 - ta9)
+meas tran v_top0 find v(outa0) at=$&t_trip
+meas tran v_top9 find v(outa9) at=$&t_trip9
+let v_top_mv_0 = 1000 * v_top0
+let v_top_mv_0p9 = 1000 * v_top9
+meas tran v_start0 find v(outa0) at=$&ta0
+meas tran v_start9 find v(outa9) at=$&ta9
+let v_start_mv_0 = 1000 * v_start0
+let v_start_mv_0p9 = 1000 * v_start9
+let rest_ns_0 = 1e9 * period0 - charge_ns_0
 
 meas tran vc0max max v(vctrl0) from=$&ta0 to=$&tb0
 meas tran vc0min min v(vctrl0) from=$&ta0 to=$&tb0
@@ -126,6 +141,13 @@ echo "reset_share_pct = $&reset_share_pct"
 echo "trigger_rise_pct = $&trigger_rise_pct"
 echo "driver_fall_pct = $&driver_fall_pct"
 echo "pmos_share_pct = $&pmos_share_pct"
+echo "charge_ns_0 = $&charge_ns_0"
+echo "charge_ns_0p9 = $&charge_ns_0p9"
+echo "v_top_mv_0 = $&v_top_mv_0"
+echo "v_top_mv_0p9 = $&v_top_mv_0p9"
+echo "v_start_mv_0 = $&v_start_mv_0"
+echo "v_start_mv_0p9 = $&v_start_mv_0p9"
+echo "rest_ns_0 = $&rest_ns_0"
 echo "outa_top_mv = $&outa_top_mv"
 echo "timing_headroom_mv = $&timing_headroom_mv"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"

@@ -1,7 +1,7 @@
 gridos ripple: 100 mV pp, 20 MHz square ripple with 1 ns edges on the output rail
 * Converter xr runs on the rippled rail, xc on a clean copy; both start settled at mid-scale.
 * gridos.post compares their frequencies and counts FOUT edges against the core's edges.
-.param vcore=0.35 vin=0.45
+.param vin=0.45
 .include $ROOT/cells/gridos.spice
 .include $ROOT/cells/wires.spice
 

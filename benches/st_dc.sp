@@ -2,7 +2,6 @@ gridos st_dc: Schmitt trigger trip levels of the ring from a slow transient ramp
 * Starts from the operating point, enabled, with OUTA at VSS; the generators bias the wells.
 * OUTA is forced by a triangle that rises to VDDL in 20 us and falls back in 20 us, which
 * breaks the ring's loop. SX falls when OUTA passes V_M+ and rises when it passes V_M-.
-.param vcore=0.35
 .include $ROOT/cells/wires.spice
 
 vddl vddl 0 {vcore}

@@ -4,7 +4,6 @@ gridos startup: time from enable to within 3% of the settled frequency, both inp
 * gridos.post compares u with r period by period, to the end of the run. The run ends 80 us
 * after enable: a converter not settled by then reads as a miss, short of the 200 us limit,
 * since four converters over 200 us would take far longer than the other benches.
-.param vcore=0.35
 .include $ROOT/cells/gridos.spice
 .include $ROOT/cells/wires.spice
 

@@ -1,7 +1,6 @@
 gridos varactor pair on the follower: timing charge against input
 * Each point starts from its own operating point, enabled. OUTA ramps from VSS to the
 * trigger's rising trip as in the ring, while OUTB falls at the ramp's start.
-.param vcore=0.35
 .param tramp=900n
 .param vtrip=0.28
 .param tper=1200n

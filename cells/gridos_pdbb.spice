@@ -1,29 +1,35 @@
-* gridos_pdbb: PMOS-only dynamic body bias for the core n-wells (VBP falls as the PMOS come out slow)
+* gridos_pdbb: PMOS-only body bias for the core n-wells, a three-stage chain
 .subckt gridos_pdbb VDDL VSS ENL VBP
 
-* process divider. The sensor is a short lvt with gate on source and its well on VDDL, so it
-* carries a leakage-level current set by body effect; short and narrow, it moves about 40 mV
-* further over corners than the long reference above it. Y rises at the slow corners.
-XPA VSS Y Y VDDL sky130_fd_pr__pfet_01v8_lvt w=1.63 l=0.35 as=0.4727 ad=0.4727 ps=3.84 pd=3.84
-* long reference source, gate on VSS: about 1 nA at tt
-XP1 Y VSS VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* diode across the reference: limits the divider's gain
-XP2 Y Y VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* stage 1, process sensor: X high when the lvt PMOS is slow or cold.
+* The gate-on-source load moves 50 to 100 times more than the on device between sf and fs
+* (measured at 0.35 V), so X swings to a rail at sf, ss_cold and fs, ff_hot.
+* Fed from VDDL: the enable buffer's ENL sags 23 mV under 0.9 nA
+* long and narrow: 0.8 nA at tt, 17 nA at ff_hot
+XT1 X VSS VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* gate-on-source sensor, width sets X at tt
+XB1 VSS X X X sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.35 as=0.3712 ad=0.3712 ps=3.14 pd=3.14
 
-* inverter of Y with a follower load to VSS: G is low at the slow corners, high at the fast ones
-XP3 G Y VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1.67 as=0.754 ad=0.754 ps=5.78 pd=5.78
-XP4 VSS VSS G VDDL sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.95 as=0.841 ad=0.841 ps=6.38 pd=6.38
+* stage 2: Y low at the slow corners
+* pull-up, off at slow
+XT2 Y X VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* long load, gate on VSS
+XB2 VSS VSS Y Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* output pull-up on Y: on at the fast corners, so VBP stays at VDDL there
-XP5 VBP Y VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 as=1.885 ad=1.885 ps=13.58 pd=13.58
-* output pull-down, a follower on G: wide and short, since lvt PMOS carry 20 to 40 times less at
-* ss_cold than at tt; it sinks the well charge and the forward p+ junction current
-XP6 VSS G VBP VDDL sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* stage 3: Q, a lower copy of Y, pulled down through a gate on Y
+* weak pull-up, off at slow
+XTQ Q X VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* pull-down on Y, body on Q
+XBQ VSS Y Q Q sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* fixed pull-up: about 1 nA at ss_cold where XP5 is off, so VBP settles exponentially there
-XP9 VBP VSS VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* output
+* pull-up on X: weak, low leakage at slow
+XT3 VBP X VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* pull-down on Q, body on Q: sinks the forward junctions at sf; its leakage is the fast-corner current
+XB3 VSS Q VBP Q sky130_fd_pr__pfet_01v8_lvt w=10 l=0.4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* disable: VBP toward VDDL. G is left settled, since pulling it up leaves a slow tail at the
-* slow corners; XP6 then still conducts, so VBP only reaches about 0.3 V when disabled
-XP7 VBP ENL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* disable: Y, Q and VBP to VDDL, so XBQ and XB3 are off; small, they leak like XT2
+XEY Y ENL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XEQ Q ENL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XEV VBP ENL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends gridos_pdbb

@@ -21,11 +21,12 @@ simulated from its drawn layout.
      - The generators cannot drive their wells: gate-source-tied loads pass pA and the wells
        settle in ms.
      - High
-     - Native nfet_03v3_nvt stacks in the NDBB (its output pull-down is a 219 um nfet_01v8);
-       the PDBB is still the first circuit's.
-     - ndbb_dc and pdbb_dc with the wells' junction loads, from disabled. Open: the NDBB
-       settles in 0.3 ms at tt and 1.4 ms at fs and ss_cold (its output stage is fed by nA),
-       so the converter's benches wait 16 us for the wells and start-up misses.
+     - Native nfet_03v3_nvt stacks in the NDBB (its output pull-down is 32 fingers of 7.17 um
+       nfet_01v8); the PDBB rebuilt as three PMOS stages on a gate-on-source sensor.
+     - ndbb_dc and pdbb_dc with the wells' junction loads, from disabled. Open after three
+       attempts: the NDBB settles in 0.26 ms at tt and 1.2 to 1.3 ms at fs and ss_cold (a
+       high-gain node on nA drives its output stage), the PDBB in 2.2 ms at sf and not within
+       6 ms at ss_cold, so the converter's benches wait 16 us for the wells and start-up misses.
    * - DR2
      - The VCTRL window does not fit both the varactor's C-V and the follower's headroom.
      - High
@@ -47,8 +48,12 @@ simulated from its drawn layout.
    * - DR5
      - A single C and swing cannot give the model 5%.
      - High
-     - Charge-based model, from block benches at the corner.
-     - Not built: the model is the next part of the work (pending row model).
+     - Charge-based model (gridos/model.py): t = (DeltaQ_var(V_start to V_top) + C_par
+       (V_top - V_start)) / I plus the loop's delays, Q_var from the varactor pair on the
+       follower and the levels, I and C_par from ring_load at the same corner.
+     - Agreement row (model bench, extracted core) in `signoff run signoff/gridos.toml` of
+       2026-12-24 (attempt 3): 3.2% at tt, 2.7% at ss_cold, 1.7% at ff_hot, 2.2% at sf, 4.2%
+       at fs. Closed; the clean-clone run's figures are in the README.
    * - DR6
      - Schmitt ratios sized at the wrong skew.
      - High
@@ -65,12 +70,15 @@ simulated from its drawn layout.
      - Forward-only bias cannot cover the PMOS corners.
      - High
      - The period is set by the NMOS: the ramp is a mirror of the timing NMOS's current.
-     - devices bench; fmid rows; process_spread_pct goal (pending: sf about -72%, ff +44%).
+     - devices bench; fmid rows; process_spread_pct goal. Open after three attempts: sf -44%,
+       fs +35%, ff +32%, ss about -27% and still drifting at 200 us (attempt 3).
    * - DR9
      - Model calibration loads move with the cap corner.
      - Medium
-     - Loads measured at the same corner.
-     - Not built (model).
+     - The ring's two input ends are the calibration loads: their varactor charge is measured
+       by the model's charge deck at the same corner, and no capacitor is taken at its nominal
+       value.
+     - Agreement row at ss_cold and ff_hot: 2.7% and 1.7% in the same run as DR5. Closed.
    * - DR10
      - Benches from EN would cost ms each.
      - Medium
@@ -83,8 +91,8 @@ simulated from its drawn layout.
      - High
      - The timing edge now ends at the rising trip V_M+ (NMOS input against NMOS feedback);
        the falling trip only ends the reset.
-     - st_dc at every corner; fmid_sf, fmid_fs. fs is now +21% (extracted); sf about -72%,
-       set by the PMOS edges and the PDBB, not by the trip level.
+     - st_dc at every corner; fmid_sf, fmid_fs. fs is now +35% and sf -44% (extracted,
+       attempt 3), set by the PMOS edges and the PDBB, not by the trip level.
    * - DR12
      - The PMOS sets the period at sf.
      - High
@@ -95,23 +103,26 @@ simulated from its drawn layout.
    * - DR13
      - The generators do not follow the corners.
      - High
-     - NDBB rebuilt as three native stages whose native shifts cancel.
-     - ndbb_dc (residual_pct; rows ndbb_hold and ndbb_hold_ss_ff). Schematic: within 5% at
-       tt, sf, fs and ff at 27 C, +5.05% at ss; extracted, +10.7% at tt and up to +12.9% at ss
-       against the schematic's tt. PDBB not rebuilt (pending pdbb_response).
+     - NDBB rebuilt as three native stages whose native shifts cancel, written in the fingers
+       that the layout draws; PDBB rebuilt on a gate-on-source lvt sensor.
+     - ndbb_dc (residual_pct; rows ndbb_hold and ndbb_hold_ss_ff): within 3.4% of tt at tt,
+       ss, ff, sf and fs at 27 C, schematic and extracted alike. pdbb_dc: VBP 111 mV at sf to
+       309 mV at fs, the core PMOS at -88% and +582% (an ideal generator leaves -79% and
+       +360%). Open for the PMOS: process_spread_pct.
    * - DR14
      - The level shifter is not the specified block and adds edges.
      - High
      - Wilson-mirror level shifter with nfet_01v8_lvt inputs, then a starved VDDH Schmitt
        buffer and a tapered output.
      - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
-       gives one edge per period in the converter at tt, sf and fs, with and without ripple;
-       one extra edge at ff_hot under ripple (rail_edges pending).
+       gives one FOUT edge per ring period under ripple at every corner (attempt 3's records,
+       once the ripple bench paired its edges right); ls_edge's 50% clock at ss_cold and one
+       mismatch sample's power stay open (signoff/pending, level_shifter_corners).
    * - DR15
      - The disabled converter draws more than half its enabled power.
      - High
      - Project row power_off tightened to 10 nW; timing NMOS gated by ENL.
-     - power bench. Open: the first circuit's PDBB still draws 0.28 uA disabled.
+     - power bench, row power_off: 9.0 nW at tt with the rebuilt PDBB (single-corner run).
    * - DR16
      - A 6% PMOS-timed share cannot be reached with large devices on SY.
      - High
@@ -127,8 +138,8 @@ simulated from its drawn layout.
      - ss_cold cannot reach 0.65x with the NDBB's tt point at half range.
      - High
      - The NDBB's tt point sits at 176 mV, leaving range for ss_cold.
-     - ndbb_dc at ss_cold. Open: 0.53x; its stages cancel any common shift, temperature
-       included.
+     - ndbb_dc at ss_cold. Open after three attempts: 0.52x; its stages cancel any common
+       shift, temperature included.
    * - DR19
      - A span of 30% of f_mid leaves no room for 8% linearity.
      - Medium
@@ -143,7 +154,8 @@ simulated from its drawn layout.
      - Bench run lengths cannot come from another bench, and start-up grows with f.
      - Medium
      - Benches end themselves after enough fresh edges, with a hard cap.
-     - .ci/run wall time. Open: tuning takes longer than 3 minutes at the slow corners.
+     - .ci/run wall time. Open: tuning takes about 10 minutes at ss_cold (signoff/pending,
+       bench_time).
    * - Case 1
      - The disabled follower shorts VDDH to VSS through its source.
      - High
@@ -152,6 +164,9 @@ simulated from its drawn layout.
    * - Case 2
      - PMOS skew moves the trigger's trip levels; the devices bench judged the NMOS alone.
      - High
-     - The timing ramp ends on the NMOS pair's trip. The period's terms are printed by
-       ring_load at every corner; a prediction from the devices bench alone is not built.
-     - ring_load; pending row pmos_skew_prediction.
+     - The timing ramp ends on the NMOS pair's trip. ring_load prints the period's terms at
+       every corner, and the model predicts the period from them (charge phase from the
+       varactor's measured charge, the fitted current and C_par, the loop's delays).
+     - ring_load and the model bench. The third sizing of the ring was chosen from the terms
+       (PMOS share 17.6 to 13.1% at tt); the PMOS share is still above the 3 to 4% that the
+       spread needs (doc/design-notes.md, Ring).

@@ -147,6 +147,29 @@ def oscillation(t, v, periods=10, low=None, high=None, rail=None):
     return Result(1 / period, period, high_time / (window[-1] - window[0]), swing, spans, window)
 
 
+def edge_errors(t, out, core, window, late):
+    """Output rising edges against the core edges that make them, over the same window.
+
+    The level shifter's output rises as SN rises, so each FOUT rising edge pairs with a falling
+    edge of SP (SN's complement), a few tens of ns away. Both are counted from late before the
+    window's first edge to late after its last; while the record ends less than late after that
+    last edge, the edge is dropped from the window, so a core edge that the record's end cut off
+    does not count as an error.
+    """
+    t = np.asarray(t, float)
+    ends = list(window)
+    while ends and ends[-1] + late > t[-1]:
+        ends.pop()
+    if len(ends) < 2 or ends[0] - late < t[0]:
+        raise WaveformError("the record does not hold the window's edges with their pairs")
+    start, stop = ends[0] - late, ends[-1] + late
+    out_edges = edges(t, out).rising
+    core_edges = edges(t, core).falling
+    counted_out = int(np.sum((out_edges >= start) & (out_edges <= stop)))
+    counted_core = int(np.sum((core_edges >= start) & (core_edges <= stop)))
+    return abs(counted_out - counted_core)
+
+
 def settle_time(rising, reference_period, tolerance=0.03, start=0.0):
     """Time from start until every later period lies within tolerance of the reference.
 

@@ -93,15 +93,10 @@ def ripple():
     reference = measure.oscillation(t, clean, periods=PERIODS)
     t, (fout, core) = measure.read_waveform(folder() / "ripple_fout.txt", signals=2)
     result = measure.oscillation(t, fout, periods=PERIODS)
-    start, stop = result.rising[0], result.rising[-1]
-    out_edges = measure.edges(t, fout).rising
-    core_edges = measure.edges(t, core).rising
-    # each core edge in the window must give exactly one output edge
-    late = reference.period / 2
-    counted_out = np.sum((out_edges >= start - late) & (out_edges <= stop + late))
-    counted_core = np.sum((core_edges >= start - late) & (core_edges <= stop + late))
+    # each FOUT rising edge must pair with one falling edge of SP in the same window
+    errors = measure.edge_errors(t, fout, core, result.rising, reference.period / 2)
     show("shift_pct", 100 * abs(result.frequency / reference.frequency - 1))
-    show("edge_errors", abs(int(counted_out) - int(counted_core)))
+    show("edge_errors", errors)
 
 
 def railstep():

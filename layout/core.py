@@ -69,11 +69,11 @@ MODELS = {
 MATCHED = {
     # the trigger's ratio devices: N1 and the keeper N2 on SX; P1, which sets V_M- against N2
     "gridos_ring": [("XN1", "XN2"), ("XP1",)],
-    # sensing pair: the native divider stack, and its 01v8 sink with the diode (thick and thin oxide,
-    # so two rows)
-    "gridos_ndbb": [tuple(f"XNA{k}" for k in range(1, 9)), ("XM1", "XM2")],
-    # sensing pair: the short sensor against the long reference and its diode
-    "gridos_pdbb": [("XPA", "XP1", "XP2")],
+    # the NDBB's chain has no pair: each stage is one 01v8 device against a native stack, drawn in
+    # the fingers that its netlist lists
+    "gridos_ndbb": [],
+    # sensing pair: the long on-device against the short gate-on-source load
+    "gridos_pdbb": [("XT1", "XB1")],
 }
 
 # ---- drawing rules, nm (kit rule in brackets) ----

@@ -121,3 +121,29 @@ def test_extra_edge_fails():
     t, v = load("glitch_extra_edge.txt")
     with pytest.raises(WaveformError, match="extra or missing edge"):
         measure.oscillation(t, v, periods=10)
+
+
+def pair(name):
+    t, (fout, sp) = measure.read_waveform(CASES / name, signals=2)
+    return t, fout, sp
+
+
+def test_edge_errors_pair_fout_with_sp_falling_at_the_record_end():
+    t, fout, sp = pair("ripple_pair_cut.txt")
+    window = measure.edges(t, fout).rising[1:]
+    assert measure.edge_errors(t, fout, sp, window, 0.8e-6) == 0
+
+
+@pytest.mark.parametrize("name", ["ripple_pair_extra.txt", "ripple_pair_missing.txt"])
+def test_edge_errors_count_an_extra_or_a_missing_pulse(name):
+    t, fout, sp = pair("ripple_pair_cut.txt")
+    window = measure.edges(t, fout).rising[1:]
+    t, fout, sp = pair(name)
+    assert measure.edge_errors(t, fout, sp, window, 0.8e-6) == 1
+
+
+def test_edge_errors_fail_without_the_window_in_the_record():
+    t, fout, sp = pair("ripple_pair_cut.txt")
+    window = measure.edges(t, fout).rising[1:]
+    with pytest.raises(WaveformError, match="does not hold"):
+        measure.edge_errors(t, fout, sp, window[-1:], 0.8e-6)

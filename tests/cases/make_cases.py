@@ -57,6 +57,20 @@ def main():
     v = square(t, 1e-6, 0.3, delay=0.25e-6)
     v[(t > 12.26e-6) & (t < 12.263e-6)] = 0.0
     write("glitch_extra_edge.txt", t, v)
+    # FOUT and SP of the ripple bench: FOUT rises 40 ns before SP falls, SP rises 0.3 periods
+    # later, and the record ends 0.2 us after FOUT's last rising edge, before SP's next rise
+    period, first = 1.6e-6, 0.3e-6
+    t_pair = np.arange(0, first + 12 * period + 0.2e-6, 4e-9)
+    fout = square(t_pair, period, 0.4, delay=first)
+    sp = 0.35 - square(t_pair, period, 0.3, high=0.35, delay=first + 40e-9)
+    write("ripple_pair_cut.txt", t_pair, fout, sp)
+    # the same with a 20 ns extra FOUT pulse at 11 us, and with FOUT's pulse at 8.3 us missing
+    extra = fout.copy()
+    extra[(t_pair > 11.0e-6) & (t_pair < 11.02e-6)] = 1.8
+    write("ripple_pair_extra.txt", t_pair, extra, sp)
+    missing = fout.copy()
+    missing[(t_pair > 8.3e-6 - 10e-9) & (t_pair < 8.3e-6 + 0.7e-6)] = 0.0
+    write("ripple_pair_missing.txt", t_pair, missing, sp)
     # a wave that stops halfway
     v = square(t, 1e-6, 0.5)
     v[t > 10.2e-6] = 0.0

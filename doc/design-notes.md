@@ -85,6 +85,41 @@ and the current fell; at L = 0.5 fs ran 30% fast through the mirror's output con
 SY's high phase is only the reset (about a fifth of the period), so the buffers to the level
 shifter have wide NMOS (the first sizes gave a 0.27 V pulse that the shifter could not see).
 
+### Third sizing (process spread, attempt 3)
+ring_load at tt and sf (schematic) split the period into its edges, and from the device currents
+with the generators' outputs (per um at 0.35 V: lvt PMOS at L = 0.5 carries 0.08x of tt at sf and
+4.85x at fs, lvt NMOS 0.64x at ss and 1.56x at ff) a +/-30% spread allows about 4% of the tt
+period on PMOS edges and about half on lvt-NMOS edges. The ring had 17.6% on PMOS edges, and at sf
+the mirror's diode left the timing NMOS 9 mV of drain on average. The cell was resized with its
+topology kept:
+
+| device | before | after | reason |
+|---|---|---|---|
+| timing NMOS | 2 x 16/2 | 24/2 | less current, so the ramp is two thirds of the period |
+| mirror | 32/1 | 64/1 | 21 to 32 mV of drain for the timing NMOS at sf (was 9 to 14) |
+| trigger P1, P2 / P3 | 2/1, 2/0.5 / 0.42/1 | 2/0.5, 2/0.5 / 1.2/1 | P1 five times stronger at sf |
+| trigger N1, N2 / N3 | 3/0.5 / 0.42/1 | 6/0.5 / 0.84/1 | |
+| driver PY / NY | 4/0.5 / 4/0.5 | 2/0.5 / 6/0.5 | less load on SX; NY three times PY so PY's fs leakage cannot hold SY |
+| buffer S1 | 1/0.5, 8/0.5 | 0.5/0.5, 3/0.5 | SY carries little besides the reset gate |
+
+ring_load, schematic, tt / sf: ramp share 50.5 -> 67.3% / 27.2 -> 31.9%, PMOS share 17.6 -> 13.1% /
+39.2 -> 36.6%. st_dc (schematic) now meets the high margin at sf (115 mV) and the low margin at ss,
+27 C (106 mV); no trip margin got worse. What failed on the way: a mirror widened alone (96/1)
+took sf only from -69 to -63% (its drain adds to OUTA); a driver PMOS at L = 0.35 stalled the ring
+at fs (SY held at 313 mV by its leakage); wider trigger pairs gave nothing at sf, where SY's slow
+rise is the limit; a 12 um reset cut OUTA's reset short at fs (+60%); a seeded search over
+fourteen sizings stayed between about -60% at sf and +40 to +95% at fs. Within this topology the
+lvt PMOS's sf-to-fs ratio caps how fast the PMOS edges can be at sf, and at fs the trigger's
+dynamic V_M- (150 to 190 mV) ends the reset early, so OUTA restarts from 70 to 120 mV.
+
+The third sizing's S1 pull-up (0.5/0.5) then stopped FOUT at sf for inputs up to 0.36 V in the
+tuning bench (`signoff run signoff/gridos.toml` of 2026-12-24, extracted core: one FOUT edge in
+60 us at each of those steps, while the ring itself ran): at sf its lvt PMOS lifted S1 by only
+0.27 V within SY's low time, so SN stayed high and the shifter never saw the reset end. A probe
+deck with that device alone at W = 2 (tuning's deck at sf, VIN = 0, 12 us) gave a FOUT edge per
+ring period. Fix: XPS1 at 2/0.5, whose 1 um2 of gate is small beside the reset gate's 12; the
+drawn ring keeps its 1925 um2.
+
 ## Follower and varactors
 
 The input divider (22 kit high_po units, about 4.5 MOhm) is tapped 10 units above VSS, a gain of
@@ -182,6 +217,36 @@ What it misses, and why:
    fs against the schematic's tt (the driver is folded into fingers and the natives are split,
    and the chain's balance rests on 5 nm of L), so the row ndbb_hold misses with the layout.
 
+Third attempt (ndbb_hold with the layout): the extracted shift came from the layout, which drew
+the 219.25 um driver as 50 fingers of 4.385 um (the smallest count that divides W on the 5 nm
+grid), XP2 as 3 x 6.82 and XP1 as 2 x 7.67. The kit's nfet_01v8 bins by finger width, and at the
+same bias the 50 fingers carry 12% less than one 219.25 um device; the weaker driver let VBN rise
+14 mV. A plain operating-point deck of the schematic written as 50 x 4.385 gave the extracted VBN
+of 189.5 mV. Fix: the cell is now written in the fingers the layout draws (every 01v8 device at
+most 8 um, one instance a finger: XP1 2 x 7.67/4.815, XP2 3 x 6.82/0.63, XP3 32 x 7.17/0.635) and
+re-balanced by a Gauss-Newton search on operating points at five corners. tt's point moved to
+VBN 167.8 mV and 20.57 nA.
+
+ndbb_dc, schematic and extracted agree within 0.003 points (`signoff sim signoff/gridos.toml
+ndbb_dc --corner C`, with and without --schematic; ss and ff at 27 C through --at):
+
+| corner | VBN (mV) | residual | settle (us), schematic / extracted | supply (nA) | disabled (nA) |
+|---|---|---|---|---|---|
+| tt | 167.8 | +0.01% | 228 / 256 | 19.3 | 20.4 |
+| ss, 27 C | 220.6 | +1.88% | 584 / 643 | 8.6 | 8.3 |
+| ff, 27 C | 114.9 | -0.20% | 72 / 85 | 45.6 | 45.9 |
+| sf | 76.1 | +1.95% | 2.4 / 20 | 96.2 | 90.9 |
+| fs | 250.7 | -3.38% | 1141 / 1244 | 4.7 | 2.9 |
+| ss_cold | 280.0 | 0.52x | 1242 / 1335 | 2.3 | 3.7 |
+| ff_hot | 10.5 | 2.17x | 9.5 / 6.1 | 140.3 | 88.2 |
+
+These runs were made at 0.35 V for ss_cold and ff_hot (the bench fault under Integration, item 5).
+Settling still misses. Z2 is a high-gain node (XP2 against a zero-VGS stack of 24 natives, about
+60 pS at fs) that drives 0.46 pF of driver gate, so it creeps with a time constant near 1 ms; ten
+times the stage-2 current still leaves about 1 ms, so 50 us needs a low-impedance topology, not a
+resize. Disabled current still misses because the stage-3 native sits at VGS = 0 with VBN parked
+at VSS, and the port list gives only ENLB.
+
 The first circuit's NDBB (a native divider, an inverter and a native follower stack) settled in
 1 to 78 us but left the timing NMOS at +22% at sf, -18% at fs and 0.23x at ss_cold, and drew
 18 to 1208 nA disabled (ndbb_dc of this revision run on it, schematic). With the new NDBB the
@@ -190,22 +255,39 @@ point, because the ring's switching shifts the wells' equilibrium and the driver
 hundreds of us; each bench now waits 16 us before it counts edges.
 
 ### PDBB
-Not rebuilt. The first circuit's PDBB under the corrected pdbb_dc (core pfet_01v8_lvt W = 4,
-L = 1 at VSG = VSD = VDDL, residual against tt's 125.4 nA), schematic:
+Rebuilt in the third attempt. The sensor is a gate-on-source short lvt PMOS, whose current moves
+50 to 100 times more over corners than an on device and moves the same way with cooling as with a
+slow corner (per um at VSD = VDDL: lvt L = 0.35 at VSG = 0 carries 0.009x of tt at sf, 54x at fs,
+0.005x at ss_cold and 84x at ff_hot; an on lvt L = 1 carries 0.047x, 9.1x, 0.034x and 12.2x).
+Stage 1 sets X with a long gate-on-VSS device (XT1, 0.42/8) against that sensor (XB1, 1.28/0.35,
+its body on its source), so X sits near VDDL at the slow corners and near VSS at the fast ones.
+Stage 2 (XT2 against a long gate-on-VSS load) and stage 3 (XTQ against XBQ) make Y and a lower
+copy Q, and the output pair (XT3 on X, XB3 10/0.4 with gate and body on Q) drives VBP. Three
+small ENL-gated pull-ups park Y, Q and VBP at VDDL when disabled.
 
-| corner | VBP (mV) | residual | supply (nA) | disabled (nA) |
-|---|---|---|---|---|
-| tt | 226 | 0 | 28.6 | 276 |
-| sf | 204 | -93% | 0.64 | 17.5 |
-| fs | 256 | +728% | 481 | 1267 |
-| ss_cold | 226 | -96% | 0.55 | 11.1 |
-| ff_hot | 255 | +1064% | 772 | 1837 |
+pdbb_dc, schematic (`signoff sim signoff/gridos.toml pdbb_dc --corner C --schematic`), core
+pfet_01v8_lvt W = 4, L = 1 against tt's 127.14 nA; the first circuit's figures in brackets:
 
-Even an ideal PDBB (VBP at VSS at sf and ss_cold, at VDDL at fs and ff_hot, mid-range at tt)
-leaves that PMOS at 0.21x at sf, 0.16x at ss_cold, 4.6x at fs and 6.8x at ff_hot. Candidates
-built of an lvt sensor against a short standard pfet spanned 179 mV at sf to 333 mV at fs, but
-moved the wrong way with temperature and leaked 6 to 31 nA disabled; PMOS-only has no mirror
-toward VSS and the lvt at VSG = 0 passes only pA, so there is no gain stage at nA currents.
+| corner | VBP (mV) | residual | settle (us) | supply (nA) | disabled (nA) |
+|---|---|---|---|---|---|
+| tt | 223 (226) | 0 | 157 | 1.55 (28.6) | 2.72 (276) |
+| sf | 111 (204) | -87.6% (-93%) | 2152 | 0.026 (0.64) | 0.064 (17.5) |
+| fs | 309 (256) | +582% (+728%) | 0.2 | 48.2 (481) | 63.6 (1267) |
+| ss_cold | 116, still drifting at 6 ms | -91.6% (-96%) | none | 0.010 (0.55) | 0.037 (11.1) |
+| ff_hot | 302 (255) | +901% (+1064%) | 0.2 | 80.4 (772) | 113 (1837) |
+
+The fs-to-sf current ratio of the core PMOS fell from about 118 to 55 (an ideal generator gives
+22). What failed on the way: stage 1 fed from ENL drew 0.9 nA through the enable buffer, whose
+pull-up sagged 23 mV, and VBP rose to 330 mV at tt in the converter (fix: stage 1 on VDDL); a
+PMOS pulling X to VSS when disabled parks only at a log-level low (fix: the pull-ups); a shorter
+XB3 reached 77 mV at sf but pulled fs to 282 mV and drew 45 nA (L = 0.4 is the compromise); a
+gate-on-VSS second stage alone left Y 130 to 180 mV high at the slow corners (fix: stage 3).
+
+It still misses: its fast-corner current (48 to 113 nA, the leakage of XB3 at VSG near zero and
+of the long loads), settling at the slow corners (pA of tail current there), the low end (VBP
+111 to 116 mV at sf and ss_cold, not near VSS), and its rail sensitivity (VDDL -10 mV moves VBP
++52 mV at tt, the wrong way). Its tt point moves strongly with XB1's width (1.2 to 1.4 um moves
+VBP from 141 to 270 mV), so mismatch is a risk.
 
 ## Layout of the core
 
@@ -262,6 +344,25 @@ Failures met when the blocks were put together, oldest first.
    VBN fell 4 mV as the ring's switching moved the wells' equilibrium, and the NDBB answers in
    hundreds of us. Fix: the converter's benches count edges only after 16 us, and end themselves
    once they have enough (at most 60 us).
+5. Every bench declared `.param vcore=0.35` after the corner's own header, and ngspice keeps the
+   last definition, so ss_cold ran its core rail at 0.35 V instead of 0.34 V and ff_hot at 0.35 V
+   instead of 0.36 V (a two-line deck with both definitions prints 0.35 V). Every ss_cold and
+   ff_hot figure before this fix was made at 0.35 V. Fix: the benches take vcore from the corner
+   alone. mid at ss_cold then ran at 105.6 kHz against 386 kHz at ss, 27 C (extracted core,
+   the second circuit), so mid's and ring_load's caps rose to 200 us.
+6. The model's fit first read OUTA's level when SY rose, but by then OUTA sits at the rail (the
+   mirror has run out of drain), so every corner's level read 0.35 V. The charge phase now ends
+   when SX falls, at the trigger's own trip. ring_load also measured its periods in the first
+   10 us, before the wells settle under the switching (item 4), and read 4.6% fast against mid at
+   tt; it now waits 16 us as well.
+
+7. rail_edges read one edge error at tt and at ss_cold (same run) with no extra or missing FOUT
+   edge: the ripple bench paired FOUT's rising edges with SP's rising edges, which come 0.24 of a
+   period after them, and the record ends within 2 us of FOUT's last edge, so SP's last edge was
+   cut off. Fix: FOUT's rising edge is paired with SP's falling edge (the shifter's output rises
+   as SN rises), and a window edge whose pair the record's end may have cut is dropped
+   (measure.edge_errors; three cases in tests/cases, ripple_pair_*.txt). On that run's records
+   the count is 0 at every corner.
 
 ## Level shifter and enable buffer
 
@@ -311,8 +412,78 @@ Failures met, each with its fix:
 
 The enable buffer is the first circuit's.
 
-## Results of this revision
+## Model
 
+gridos/model.py follows the ring's period as one charge phase and the loop's fixed delays:
+
+    t_charge = (Q_var(VCTRL, V_start -> V_top) + C_par (V_top - V_start)) / I
+    f        = 1 / (t_charge + t_rest)
+
+At each corner its command bench runs, through the corner's own header and netlist:
+- a charge deck: the varactor pair on the real follower, OUTA ramped from VSS to 1.2 VDDL, at
+  seven inputs (91 in `make model`), which gives Q_var against OUTA's level and VIN;
+- ring_load at both input ends: the period, the charge phase (SY falling to SX falling), OUTA's
+  level where the reset lets go (V_start) and where SX falls (V_top);
+- mid, the whole converter, beside them.
+
+I and C_par come from the two ring runs: t_charge I - C_par (V_top - V_start) = Q_var at each end,
+with Q_var from the same corner's charge deck, so no capacitor is taken at its nominal value
+(DR9). t_rest is the mean of period minus charge phase. V_start and V_top between the ends are
+interpolated in VIN. The bench prints f_mid_model_khz against mid's f_mid_transistor_khz and
+model.agreement_pct. The period-jitter estimate comes from .noise of the timing stage with OUTA
+held at VSS (its current into a source, through a current-controlled voltage source): the
+charge noise over one charge phase, the integral of S_I(f) (sin(pi f T)/(pi f))^2 from 1 kHz,
+over I. It is an estimate: ngspice has no periodic noise analysis, and the stage's noise is taken
+at the start of the ramp, not along it.
+
+Failures met:
+1. The first fit read OUTA's level when SY rose, where OUTA had already reached the rail, so
+   every corner read 0.35 V. Fix: V_top is read where SX falls (Integration, item 6).
+2. Mismatch samples set with `.option seed` after the corner's header were not taken: the header
+   sets its own seed. Fix: the record writes the header anew with the mismatch switch on and each
+   fixed seed (11 to 18).
+3. With OUTA between the trigger's trips, the noise deck's operating point could settle in either
+   state, and a nodeset did not hold it. Fix: OUTA is held at VSS, where SX is high and SY low
+   for certain.
+
+tests/test_model.py checks the equations on a case with a known answer (a linear charge and a
+constant current give the period exactly; a factor of 2 or a swapped sign fails), the worst
+corner picked right from unequal values in both orders, and missing, garbled or non-finite bench
+output failing with an error that names it.
+
+## Counter
+
+rtl/gridos_counter.sv raises EN on start, waits 7 reference cycles (213.6 us, past the 200 us
+start-up), and opens a gate of 256 reference cycles (7.8125 ms, 128 Hz a count) that a two-flop
+synchroniser carries into the FOUT domain, where a 16-bit counter counts FOUT's rising edges.
+When the synchronised gate closes, the FOUT domain toggles a flag; the reference domain
+synchronises the toggle, takes the frozen count as the code, raises valid and only then drops
+EN, so FOUT runs until its domain has finished. The gate's two edges each move to a FOUT edge
+after the synchroniser, so the code is f times the gate time within one count.
+
+tb/gridos_counter_tb.sv drives it from a converter model (silent for 20 us, 30% fast until 150
+us, then at the model's frequency, drifting against the reference) at every corner and both
+input ends from tb/model_frequencies.txt (written by `make model`), twice each, plus 5 MHz and
+40 kHz, and checks EN's sequence, the gate's length, the toggle, and the code against both the
+bound and the edges it sees inside the gate. tb/gridos_counter_reset_tb.sv checks that no output
+is unknown from reset on. flow/run.sh takes the RTL through the kit's stock OpenROAD flow on
+sky130hd and times the routed design at the slow and fast corners with a 5% derate.
+
+The counter's first cut was written by a helper in a worktree of its own; its trial runs and
+their logs did not survive the machine's restart, so its failures are not recorded here.
+
+Slips that counter_sim does not catch, tried on a copy of rtl/ and tb/ (tb/run_bench.sh, 2026-12-24):
+the gate synchroniser's second stage dropped (gate_synced taken straight from gate) and the
+toggle synchroniser's second stage dropped both give failures = 0 over 253 checks. A zero-delay
+logic simulation has no metastability, so a synchroniser's depth is invisible to it; no
+structural check of the crossings stands in yet.
+
+The planted logic fault (tests/faults/counter_early_enable_drop.patch) drops EN as the reference
+gate closes, before the hand-back; counter_sim counts failures with it applied.
+
+## Results of the second revision
+
+The third revision's figures are in Attempts at missed limits (attempt 3) and in README.md.
 `signoff run signoff/gridos.toml` of 2026-12-24 (25 minutes on 8 cores), core extracted, the
 rest schematic, before the shifter's mirror ratio was made fixed (that change moved the power
 at tt from 0.328 to 0.339 uW and mid at tt from 770 to 769 kHz):
@@ -355,6 +526,60 @@ above). tuning_span 142 kHz at tt, 25 kHz at sf; process_spread_pct fs +21%, ff 
 -72%; st_high_margin 41 to 91 mV; startup 79.9 us at ff_hot only. The changes that come next:
 a PDBB that follows the PMOS (or, failing that, a fixed strong forward bias of the PMOS wells),
 an NDBB whose well driver settles in tens of us, and fewer PMOS edges in the loop.
+
+Attempt 3 (process spread, tuning span, the generators' rows): the three changes above, each a
+block of its own (the ring's third sizing, the rebuilt PDBB and the NDBB written in its drawn
+fingers; sections Ring, PDBB and NDBB). mid with the extracted core, `signoff sim
+signoff/gridos.toml mid --corner C --samples 0 -j 1 --out build/trial_C` of 2026-12-24:
+
+| corner | attempt 2 (kHz) | attempt 3 (kHz) | against tt |
+|---|---|---|---|
+| tt | 769 | 627 | |
+| ss, 27 C | 386 | about 456, still drifting 0.07% a period after 46 us | about -27% |
+| ff, 27 C | 1111 | 828 | +32% |
+| sf | about 212 | 349 | -44% |
+| fs | 924 | 844 | +35% |
+| ss_cold (own rails, 0.34 V) | 106 (with the bench fault fixed) | about 180, still drifting | |
+
+The worst corner moved from sf at -72% to sf at -44%, and fs went from +20% to +35%. What is
+left is the PMOS: the lvt PMOS's sf-to-fs ratio at 0.35 V (55 with the new PDBB, 22 with an ideal
+one) against PMOS edges that still carry 13% of the period at tt, which the fs leakage of any
+wider or shorter PMOS forbids.
+
+Attempt 3, all rows: `signoff run signoff/gridos.toml` of 2026-12-24 in the work tree, extracted
+core, the three changes above:
+
+| row | limit | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| function (swing) | >= 90% | 100% | no value (mid drifts at 200 us) | 100% | 100% | 100% |
+| mid-scale f (kHz), 27 C | | 627 | no value (ss: about 456, drifting) | 828 (ff) | 349 | 844 |
+| tuning span (kHz) | >= 200 | 129 | no value (10 edges in 60 us) | 393 | no value (FOUT stopped, see Ring) | 147 |
+| INL / reversals | <= 8% / 0 | 5.4% / 0 | no value | 4.6% / 0 | no value | 3.7% / 0 |
+| start-up (us) | <= 200 | not settled in 80 us | not settled | 8.5 | one FOUT edge | not settled |
+| rail rejection | <= 3% | 0.00% | 0.21% | 0.04% | 0.03% | 0.14% |
+| rail edges | 0 | 1 (bench fault, Integration item 7) | 1 (the same) | 0 | 0 | 0 |
+| trip margins V_M- / V_M+ headroom (mV) | >= 104 | 160 / 87 | 54 / 58 | 242 / 75 | 73 / 106 | 236 / 44 |
+| NDBB hold | +/-5% | 0.0% | +1.9% (ss, 27 C) | -0.2% (ff, 27 C) | +2.0% | -3.4% |
+| agreement (model) | <= 5% | 3.2% | 2.7% | 1.7% | 2.2% | 4.2% |
+| model INL | <= 8% | 4.2% | 4.0% | 3.5% | 3.0% | 6.2% |
+| power / disabled (uW) | <= 1 / 0.01 | 0.283 / 0.0090 | | | | |
+| core step (stretch) | <= 10% | 5.8% | 29.0% | 14.4% | 12.2% | 13.3% |
+| mismatch (stretch) | sigma/mean <= 5% | 47% over 20 samples | | | | |
+
+Met for the first time: the NDBB hold rows, power_off (9.0 nW, from 104), rail rejection at every
+corner, the agreement and the counter rows. Two faults that this run
+showed were mended after it, and neither is counted as an attempt: the ring's S1 pull-up (Ring,
+third sizing), after which tuning at sf gave 45 kHz of span, 0 reversals and 4.5% INL, and at
+ss_cold, with the tuning bench's cap raised from 60 to 100 us, 27 kHz, 0 reversals and 3.6%
+(`signoff sim signoff/gridos.toml tuning --corner C --samples 0 -j 1`); and the ripple bench's
+edge pairing (Integration, item 7).
+
+After three attempts these rows stay open with their best figures in signoff/pending:
+process_spread_pct (-44% at sf; no figure at ss, where mid drifts), tuning_span (its span
+follows the same edges), function at ss_cold (the PDBB settles in ms there), startup (the
+generators settle in 0.3 to several ms), st_low_margin and st_high_margin (the trigger's trips,
+sized three times), and in the core's configuration ndbb_settle and pdbb_settle (a high-gain node
+on nA in the NDBB; pA of tail current in the PDBB at the slow corners) and ring_low_margin.
 
 ## Crossings
 
