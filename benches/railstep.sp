@@ -24,12 +24,13 @@ cqh qh 0 1f
 .ic v(xl.outa)=0 v(xh.outa)=0
 .control
 * run in 2 us pieces until both outputs have 14 rising edges after the first 16 us (the
-* generators settle from their operating point under the ring's load), at most 60 us
+* generators settle from their operating point under the ring's load), at most 100 us, which
+* ss_cold (about 175 kHz) needs for 11 whole periods
 let piece = 2u
 let tnext = piece
 let enough = -1
 stop when time > $&tnext
-tran 2n 60u
+tran 2n 100u
 while enough < 0
   let enough_l = -1
   meas tran enough_l when v(foutl)=0.9 rise=14 td=16u
@@ -38,7 +39,7 @@ while enough < 0
   if enough_l < 0
     let enough = -1
   end
-  if enough < 0 and tlast < 59.9u
+  if enough < 0 and tlast < 99.9u
     delete all
     let tnext = tnext + piece
     stop when time > $&tnext

@@ -30,12 +30,13 @@ cqc qc 0 1f
 .ic v(xr.outa)=0 v(xc.outa)=0
 .control
 * run in 2 us pieces until both outputs have 14 rising edges after the first 16 us (the
-* generators settle from their operating point under the ring's load), at most 60 us
+* generators settle from their operating point under the ring's load), at most 100 us, which
+* ss_cold (about 175 kHz) needs for 11 whole periods
 let piece = 2u
 let tnext = piece
 let enough = -1
 stop when time > $&tnext
-tran 1n 60u
+tran 1n 100u
 while enough < 0
   let enough_r = -1
   meas tran enough_r when v(foutr)=0.9 rise=14 td=16u
@@ -44,7 +45,7 @@ while enough < 0
   if enough_r < 0
     let enough = -1
   end
-  if enough < 0 and tlast < 59.9u
+  if enough < 0 and tlast < 99.9u
     delete all
     let tnext = tnext + piece
     stop when time > $&tnext

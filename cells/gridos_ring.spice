@@ -42,10 +42,11 @@ XNR OUTA SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48
 XNO OUTA ENLB VSS VBN sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * buffers off SY: varactor B in antiphase to OUTA's reset edge, and the level-shifter pair
-* S1: W = 2 lifts S1 within SY's low time at sf (0.5 left FOUT high at low inputs); its
-* 1 um2 of gate is small beside the reset gate's 12
+* S1: the driver's ratio, which follows SY at every corner: PS1 at 2 lifts S1 within SY's low
+* time at sf (0.5 left FOUT high), NS1 at three times PS1 beats its fs leakage (3 left FOUT low);
+* their 4 um2 of gate stays small beside the reset gate's 12
 XPS1 S1 SY VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNS1 S1 SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XNS1 S1 SY VSS VBN sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * OUTB: varactor B's gate
 XPB OUTB S1 VDDL VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XNB OUTB S1 VSS VBN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -31,6 +31,7 @@ charge is set by NMOS devices that the NDBB holds across corners.
 | gridos_ndbb, gridos_pdbb (drawn) | cells/gridos_ndbb.spice, cells/gridos_pdbb.spice | body-bias generators |
 | gridos_ls | cells/gridos_ls.spice | Wilson-mirror level shifter to VDDH, Schmitt buffer, output taper |
 | gridos | cells/gridos.spice, cells/wires.spice | top level and estimated wire and well loads between blocks |
+| gridos_counter | rtl/gridos_counter.sv | gated counter on the logic rail: EN, start-up wait, FOUT edges over 256 reference cycles, dose code |
 
 ## Results
 
@@ -96,11 +97,21 @@ layout-png` draws doc/plots/core.png. `make crossings` runs the block benches at
 of the specification's ranges (slow and cold, fast and hot at low supply, passives against the
 transistors), outside CI, and leaves its logs in build/crossings.
 
+`make model` fits the model (gridos/model.py) at every corner with the extracted core, over 91
+inputs, at +/-10 C and +/-10 mV of VDDL, over eight mismatch seeds at tt and with a .noise
+estimate of the period jitter, through signoff/model/record.toml; it writes its records to
+build/model, its tables and the dose-error budget to doc/model-records.md, and the counter
+bench's stimulus tb/model_frequencies.txt (about 25 minutes on one core). `make plots` then
+draws doc/plots/f_vs_input.png and doc/plots/dose_budget.png from those records and the last
+signoff run's tuning records.
+
 ## Repository
 
 cells/ (subcircuits), benches/ (ngspice decks), layout/ (the core's drawing script and its
-picture), gridos/ (measurement, bench post-processing, the device study and plots), signoff/
-(configurations, the locked limits' copy, the pending list, and crossings/ for `make
-crossings`), tests/ (tests; tests/cases holds the waveforms they read, written by
-tests/cases/make_cases.py, and tests/faults the planted faults), doc/ (design notes, the design
-review table, plots).
+picture), gridos/ (measurement, bench post-processing, the model, the device study and plots),
+rtl/ (the gated counter), tb/ (its Icarus bench and reset test, and the model's frequencies
+that drive them), flow/ (the counter through the kit's stock OpenROAD flow), signoff/
+(configurations, the locked limits' copy, the pending list, model/ for `make model` and
+crossings/ for `make crossings`), tests/ (tests; tests/cases holds the waveforms they read,
+written by tests/cases/make_cases.py, and tests/faults the planted faults), doc/ (the
+datasheet, design notes, model records, the design review table, plots).

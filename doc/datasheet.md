@@ -54,6 +54,70 @@ resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, 0.36 V, low), sf and f
 
 RESULTS
 
+## Frequency against input
+
+![Frequency against input](plots/f_vs_input.png)
+
+Lines: the model at each corner's own temperature and rails, 91 inputs; dots: the tuning bench
+with the extracted core, eleven inputs (clean-clone run above). Drawn by `make plots`
+(gridos/plots.py) from the model's records of `make model` and that run's tuning records.
+
+**model**, `make model` of 2026-12-24 on the circuit of commit 7643ec3 (its tables are in
+doc/model-records.md, written by that command):
+
+| corner | temp (C) | VDDL (mV) | f at 0 / 0.45 / 0.9 V (kHz) | span (kHz) | INL | jitter, one period (ns rms, estimate) |
+|---|---|---|---|---|---|---|
+| tt | 27 | 350 | 703 / 646 / 594 | 109 | 4.3% | 8.5 |
+| ss_cold | 0 | 340 | 185 / 174 / 163 | 22 | 4.5% | 9.3 |
+| ff_hot | 70 | 360 | 2145 / 1976 / 1817 | 328 | 3.7% | 1.0 |
+| sf | 27 | 350 | 359 / 339 / 319 | 39 | 3.3% | 7.7 |
+| fs | 27 | 350 | 855 / 804 / 745 | 110 | 6.4% | 2.8 |
+| ss | 27 | 350 | 483 / 453 / 423 | 61 | 3.4% | 6.5 |
+| ff | 27 | 350 | 940 / 845 / 765 | 176 | 5.9% | 8.0 |
+
+Sensitivities at tt (**model**, same run): 10 C cooler 632 kHz and 10 C warmer 649 kHz at
+mid-scale (+0.13%/C), VDDL 10 mV low 559 kHz and 10 mV high 682 kHz (about 0.95%/mV), and a
+mismatch sigma of 39% of the samples' mean over eight fixed seeds (405 to 1384 kHz).
+
+The frequency falls as the input rises: the follower lifts VCTRL, and the inversion-mode
+varactors take more charge from OUTA over the trigger's window.
+
+## Jitter
+
+The period-jitter figure is an **estimate**: ngspice has no periodic noise analysis, so the model
+takes the timing stage's output current noise from .noise with OUTA held at VSS (the start of the
+ramp), integrates it over one charge phase from 1 kHz, and divides by the timing current. It reads
+1.0 to 9.3 ns rms a period (table above), 0.55% of the period at tt. A reading counts
+about 5000 periods at tt, so the counted frequency's share of it is far smaller; the dose budget
+below carries the one-period figure as an upper bound.
+
+## Dose-error budget before calibration
+
+![Dose-error budget](plots/dose_budget.png)
+
+**model**, `make model` of 2026-12-24: full scale is 0 to 0.9 V of sensor output, taken as
+25 Gy, so tt's span of 109 kHz gives 4.37 kHz/Gy. Each cause is the frequency error it makes at
+mid-scale, converted with tt's slope:
+
+| cause | how | error (Gy) |
+|---|---|---|
+| process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -70.4 |
+| temperature | tt's slope over +/-10 C, taken to 0 and 70 C | +8.6 |
+| rail | VDDL +/-10 mV at tt | +19.9 |
+| mismatch | sigma over eight fixed seeds at tt | +73.3 |
+| nonlinearity | tt's INL over full scale | +1.1 |
+| jitter | one period's jitter as a share of the charge phase | +1.2 |
+| root sum of squares | | 103.9 |
+
+By process corner: ss -44.2 Gy, ff +45.5 Gy, sf -70.4 Gy, fs +36.1 Gy. Before calibration the
+converter's reading is thus off by several times its own full scale: process and mismatch each
+move f_mid by more than the whole span. The span is 17% of f_mid at tt, short of the
+specification's 200 kHz, and the body bias holds the NMOS timing current within 3.4% of tt
+(ndbb_hold) but leaves the PMOS edges to spread (process_spread_pct in signoff/pending). A
+one-point calibration at a known dose removes the process share; the mismatch share is
+per-die and needs the same.
+
+
 ## Area
 
 | block | area (um2) | source |

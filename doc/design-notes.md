@@ -117,8 +117,11 @@ tuning bench (`signoff run signoff/gridos.toml` of 2026-12-24, extracted core: o
 60 us at each of those steps, while the ring itself ran): at sf its lvt PMOS lifted S1 by only
 0.27 V within SY's low time, so SN stayed high and the shifter never saw the reset end. A probe
 deck with that device alone at W = 2 (tuning's deck at sf, VIN = 0, 12 us) gave a FOUT edge per
-ring period. Fix: XPS1 at 2/0.5, whose 1 um2 of gate is small beside the reset gate's 12; the
-drawn ring keeps its 1925 um2.
+ring period. That fix, checked at sf alone, failed at fs in the clean-clone `.ci/run` of commit
+7643ec3: FOUT stayed low for inputs up to 0.36 V, as PS1's off leakage at fs (about 25 nA/um)
+beat NS1's 3 um, so S1 did not fall within the short reset pulse. Fix: S1 takes the driver's
+ratio, PS1 2/0.5 against NS1 6/0.5, which follows SY at every corner in the driver; the two add
+4 um2 of gate to SY beside the reset gate's 12, and the drawn ring keeps its 1925 um2.
 
 ## Follower and varactors
 
@@ -363,6 +366,12 @@ Failures met when the blocks were put together, oldest first.
    as SN rises), and a window edge whose pair the record's end may have cut is dropped
    (measure.edge_errors; three cases in tests/cases, ripple_pair_*.txt). On that run's records
    the count is 0 at every corner.
+
+8. The clean-clone `.ci/run` of commit 7643ec3 found ripple and railstep at ss_cold with 10
+   rising edges in their 60 us (11 needed), where the run before had just 11: ss_cold runs near
+   175 kHz. Fix: both run up to 100 us, as tuning does; they still end themselves at the other
+   corners. ripple at ss_cold then gave 0.27% and no edge error, railstep 29.9%
+   (`signoff sim signoff/gridos.toml BENCH --corner ss_cold --samples 0 -j 1`).
 
 ## Level shifter and enable buffer
 

@@ -5,24 +5,24 @@ Charge-based model fitted at each corner to the block benches with the extracted
 
 | corner | temp (C) | VDDL (mV) | I (nA) | C_par (fF) | t_rest (ns) | f at 0 / 0.45 / 0.9 V (kHz) | span (kHz) | INL | jitter (ns rms) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 27 | 350 | 64.6 | 120 | 245 | 940 / 845 / 765 | 176 | 5.9% | 8.0 |
-| ff_hot | 70 | 360 | 163.8 | 132 | 112 | 2145 / 1976 / 1817 | 328 | 3.7% | 1.0 |
-| fs | 27 | 350 | 62.9 | 148 | 340 | 855 / 804 / 745 | 110 | 6.4% | 2.8 |
-| sf | 27 | 350 | 46.4 | 114 | 1791 | 359 / 339 / 319 | 39 | 3.3% | 7.7 |
-| ss_cold | 0 | 340 | 21.9 | 114 | 3363 | 185 / 174 / 163 | 22 | 4.5% | 9.3 |
-| ss_cold | 27 | 350 | 55.3 | 138 | 1050 | 483 / 453 / 423 | 61 | 3.4% | 6.5 |
-| tt | 27 | 350 | 60.2 | 130 | 494 | 703 / 646 / 594 | 109 | 4.3% | 8.5 |
+| ff_hot | 27 | 350 | 65.0 | 123 | 256 | 933 / 839 / 758 | 175 | 5.5% | 7.9 |
+| ff_hot | 70 | 360 | 154.7 | 123 | 116 | 2134 / 1956 / 1789 | 345 | 3.6% | 1.1 |
+| fs | 27 | 350 | 58.9 | 138 | 370 | 849 / 800 / 742 | 107 | 7.3% | 3.0 |
+| sf | 27 | 350 | 45.9 | 113 | 1864 | 350 / 331 / 312 | 38 | 3.2% | 7.8 |
+| ss_cold | 0 | 340 | 21.9 | 114 | 3496 | 181 / 171 / 160 | 21 | 4.7% | 9.3 |
+| ss_cold | 27 | 350 | 54.7 | 136 | 1092 | 476 / 446 / 416 | 60 | 3.5% | 6.5 |
+| tt | 27 | 350 | 59.6 | 129 | 515 | 696 / 639 / 588 | 108 | 4.3% | 8.6 |
 
-Dose error before calibration, tt's slope 4.37 kHz/Gy over 25 Gy:
+Dose error before calibration, tt's slope 4.32 kHz/Gy over 25 Gy:
 
 | cause | error (Gy) |
 |---|---|
-| process | -70.39 |
-| temperature | +8.55 |
-| rail | +19.88 |
-| mismatch | +73.26 |
-| nonlinearity | +1.09 |
-| jitter | +1.20 |
-| root sum of squares | 103.89 |
+| process | -71.51 |
+| temperature | +8.79 |
+| rail | +19.68 |
+| mismatch | +69.82 |
+| nonlinearity | +1.07 |
+| jitter | +1.21 |
+| root sum of squares | 102.26 |
 
-Process, at 27 C and nominal rails: ss -44.2 Gy, ff +45.5 Gy, sf -70.4 Gy, fs +36.1 Gy.
+Process, at 27 C and nominal rails: ss -44.7 Gy, ff +46.1 Gy, sf -71.5 Gy, fs +37.2 Gy.
