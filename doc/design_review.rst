@@ -51,9 +51,8 @@ simulated from its drawn layout.
      - Charge-based model (gridos/model.py): t = (DeltaQ_var(V_start to V_top) + C_par
        (V_top - V_start)) / I plus the loop's delays, Q_var from the varactor pair on the
        follower and the levels, I and C_par from ring_load at the same corner.
-     - Agreement row (model bench, extracted core) in `signoff run signoff/gridos.toml` of
-       2026-12-24 (attempt 3): 3.2% at tt, 2.7% at ss_cold, 1.7% at ff_hot, 2.2% at sf, 4.2%
-       at fs. Closed; the clean-clone run's figures are in the README.
+     - Agreement row (model bench, extracted core) in the clean-clone `.ci/run` of commit
+       236153f: 3.2% at tt, 3.0% at ss_cold, 1.7% at ff_hot, 2.2% at sf, 3.7% at fs. Closed.
    * - DR6
      - Schmitt ratios sized at the wrong skew.
      - High
@@ -70,22 +69,24 @@ simulated from its drawn layout.
      - Forward-only bias cannot cover the PMOS corners.
      - High
      - The period is set by the NMOS: the ramp is a mirror of the timing NMOS's current.
-     - devices bench; fmid rows; process_spread_pct goal. Open after three attempts: sf -44%,
-       fs +35%, ff +32%, ss about -27% and still drifting at 200 us (attempt 3).
+     - devices bench; fmid rows; process_spread_pct goal. Open after three attempts: sf -45%,
+       fs +34%, ff +32%, ss about -27% and still drifting when mid stops (clean-clone run of
+       commit 236153f).
    * - DR9
      - Model calibration loads move with the cap corner.
      - Medium
      - The ring's two input ends are the calibration loads: their varactor charge is measured
        by the model's charge deck at the same corner, and no capacitor is taken at its nominal
        value.
-     - Agreement row at ss_cold and ff_hot: 2.7% and 1.7% in the same run as DR5. Closed.
+     - Agreement row at ss_cold and ff_hot: 3.0% and 1.7% in the same run as DR5. Closed.
    * - DR10
      - Benches from EN would cost ms each.
      - Medium
      - Benches start from the operating point and end themselves once they have enough
        fresh edges (stop and resume), with a hard cap.
-     - .ci/run prints its wall time: 1340 s on a clean clone (8 cores), 25 minutes for the
-       whole signoff run in the work tree.
+     - .ci/run prints its wall time: 1050 s on a clean clone of commit 236153f (8 cores).
+       mid at ss_cold stops on its edge count while its periods still drift (function row
+       pending).
    * - DR11
      - The trigger's falling trip follows the PMOS.
      - High
@@ -115,14 +116,15 @@ simulated from its drawn layout.
      - Wilson-mirror level shifter with nfet_01v8_lvt inputs, then a starved VDDH Schmitt
        buffer and a tapered output.
      - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
-       gives one FOUT edge per ring period under ripple at every corner (attempt 3's records,
-       once the ripple bench paired its edges right); ls_edge's 50% clock at ss_cold and one
+       gives one FOUT edge per ring period under ripple at every corner (rail_edges 0, clean-clone
+       run of commit 236153f); ls_edge's 50% clock at ss_cold and one
        mismatch sample's power stay open (signoff/pending, level_shifter_corners).
    * - DR15
      - The disabled converter draws more than half its enabled power.
      - High
      - Project row power_off tightened to 10 nW; timing NMOS gated by ENL.
-     - power bench, row power_off: 9.0 nW at tt with the rebuilt PDBB (single-corner run).
+     - power bench, row power_off: 9.0 nW at tt with the rebuilt PDBB (clean-clone run of
+       commit 236153f). Closed.
    * - DR16
      - A 6% PMOS-timed share cannot be reached with large devices on SY.
      - High

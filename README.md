@@ -35,39 +35,57 @@ charge is set by NMOS devices that the NDBB holds across corners.
 
 ## Results
 
-All figures are from `signoff run signoff/gridos.toml` of 2026-12-24 (the run that `make check`
-makes), with the ring and both generators simulated from their extracted layout and the other
-blocks from their schematics; the mid-scale frequencies, power and start-up are from the
-clean-clone `.ci/run` of the same day after the level shifter's last change (commit 29cf1eb);
-in that run the spans and INL moved by under 2% and the rail-rejection shifts stayed under
-0.2%. "no value" means the bench ran but its output could not be
-measured, and the reason is in signoff/pending.
+Every figure below is from the clean-clone `.ci/run` of commit 236153f on 2026-12-24 (1050 s on
+8 cores), which runs `signoff run` on signoff/core.toml and signoff/gridos.toml: **extracted**
+means the ring and both generators simulated from their drawn layout and the other blocks from
+their schematics; the model's figures are from `make model` on the same circuit. Both
+configurations end in SIGNOFF OPEN: everything that fails is listed, with its reason, in
+signoff/pending. "no value" means that the bench ran but its output could not be judged.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
 |---|---|---|---|---|---|---|---|
-| function (swing) | >= 90% | 100% | no value | 100% | no value | 100% | met at tt (function_tt), open elsewhere |
-| mid-scale frequency, 27 C | | 769 kHz | 386 kHz (ss) | 1111 kHz (ff) | about 212 kHz | 924 kHz | process spread open |
-| tuning span | >= 200 kHz | 142 kHz | no value | 464 kHz | 25 kHz | 183 kHz | open |
-| reversals | 0 | 0 | no value | 0 | 0 | 0 | open at ss_cold |
-| linearity (INL) | <= 8% | 4.0% | no value | 4.4% | 4.3% | 3.5% | open at ss_cold |
-| start-up | <= 200 us | no value | no value | 4.6 us | no value | no value | open |
-| rail rejection | <= 3% | 0.07% | no value | 0.02% | 0.00% | 0.20% | open at ss_cold |
-| rail edges | 0 | 0 | no value | 1 | 0 | 0 | open |
-| power | <= 1 uW | 0.339 uW | | | | | met |
-| power disabled (own row) | <= 0.01 uW | 0.104 uW | | | | | open |
-| agreement | <= 5% | | | | | | model not built |
-| core-rail step (stretch) | <= 10% | 1.7% | no value | 16.0% | 16.7% | 16.9% | printed |
-| mismatch (stretch) | sigma/mean <= 5% | 31% over 20 samples | | | | | printed |
+| function (swing at mid-scale) | >= 90% | 100% | no value (still drifting, about 176 kHz) | 100% | 100% | 100% | met at tt (function_tt); open at ss_cold |
+| mid-scale frequency, 27 C | | 620 kHz | ss: about 450 kHz, drifting | ff: 819 kHz | 338 kHz | 830 kHz | process spread open: sf -45%, fs +34% against 30% |
+| mid-scale frequency, own conditions | | 620 kHz | about 176 kHz | 1924 kHz | 338 kHz | 830 kHz | |
+| tuning span | >= 200 kHz | 126 kHz | 25 kHz | 390 kHz | 44 kHz | 138 kHz | open |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| linearity (INL) | <= 8% | 5.2% | 3.9% | 4.7% | 4.2% | 4.8% | met |
+| start-up | <= 200 us | not settled in 80 us | not settled | 11.1 us | not settled | not settled | open |
+| rail rejection (100 mV ripple) | <= 3% | 0.19% | 0.27% | 0.00% | 0.02% | 0.13% | met |
+| edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| power, enabled | <= 1 uW | 0.286 uW | | | | | met |
+| power, disabled (own row) | <= 10 nW | 9.0 nW | | | | | met |
+| model against transistors | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.7% | met |
+| model INL, seven inputs (own row) | <= 8% | 4.1% | 4.3% | 3.3% | 3.0% | 7.1% | met |
+| trigger V_M- above VSS | >= 104 mV | 160 mV | 54 mV | 242 mV | 72 mV | 236 mV | open |
+| trigger V_M+ below VDDL | >= 104 mV | 87 mV | 58 mV | 75 mV | 106 mV | 44 mV | open |
+| NDBB hold of the timing current, 27 C | +/-5% | 0.0% | ss: +1.9% | ff: -0.2% | +2.0% | -3.4% | met |
+| NDBB settling (drawn cell) | <= 50 us | 256 us | 1335 us | 6 us | 20 us | 1244 us | open |
+| PDBB settling (drawn cell) | <= 50 us | | no value (drifting) | | | | open at ss_cold |
+| core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 29.9% | 14.4% | 12.6% | 13.5% | printed |
+| mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 47% | | | | | printed |
 
-The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1521 um2, NDBB
-1905 um2, PDBB 631 um2 (`signoff run signoff/core.toml`). The whole `signoff run` of
-signoff/gridos.toml took 25 minutes on 8 cores, and `.ci/run` on a clean clone 714 to 1340 s.
+The gated counter (rtl/gridos_counter.sv, same run): its self-checking bench driven by the
+model's frequencies gives 0 failed checks, the reset test 0 unknown outputs, and the stock
+OpenROAD flow on sky130hd 0 violations after detailed routing with a worst setup slack of
+186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
+four planted faults (the NDBB's well driver typed ten times too narrow, the varactors' pins
+swapped, EN dropped before the hand-back, and the drawn ring's p-well taps run to VSS instead of
+VBN) are each caught, by ndbb_hold, model_linearity, counter_bench and LVS.
+
+The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1925 um2, NDBB
+1688 um2, PDBB 881 um2.
+
+![Frequency against input](doc/plots/f_vs_input.png)
+
+Frequency against input: lines from the model at each corner's own conditions, dots from the
+tuning bench with the extracted core in the run above (`make plots`, gridos/plots.py). The
+datasheet (doc/datasheet.md) adds start-up, ripple, power, the jitter estimate and the
+dose-error budget before calibration; the attempts at the open rows are in doc/design-notes.md.
 
 ![The drawn core](doc/plots/core.png)
 
-The drawn core (ring, NDBB, PDBB), drawn by `make layout-png` (layout/plot_core.py). The
-frequency against input at tt from the same run's tuning bench is in doc/plots/tuning_tt.png,
-drawn by `make plots` (gridos/plots.py).
+The drawn core (ring, NDBB, PDBB), drawn by `make layout-png` (layout/plot_core.py).
 
 ## Use
 

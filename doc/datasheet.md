@@ -52,7 +52,57 @@ The five corners of every table: tt (tt, 1.8 V, 27 C, 0.35 V), ss_cold (ss, 1.62
 resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, 0.36 V, low), sf and fs (1.8 V, 27 C,
 0.35 V; in this kit sf is fast NMOS with slow PMOS).
 
-RESULTS
+## Results at every corner
+
+**extracted**: the clean-clone `.ci/run` of commit 236153f on 2026-12-24 (the ring and both
+generators from their drawn layout, the other blocks from their schematics). **model**: `make
+model` on the same circuit. Limits are the specification's; the project's own rows are marked.
+
+| figure | limit | tt | ss_cold | ff_hot | sf | fs | tag |
+|---|---|---|---|---|---|---|---|
+| mid-scale frequency, own conditions | | 620 kHz | about 176 kHz, drifting | 1924 kHz | 338 kHz | 830 kHz | extracted |
+| mid-scale frequency, 27 C, nominal rails | | 620 kHz | ss: about 450 kHz, drifting | ff: 819 kHz | 338 kHz | 830 kHz | extracted |
+| output swing at mid-scale | >= 90% | 100% | not judged (drifting) | 100% | 100% | 100% | extracted |
+| tuning span | >= 200 kHz | 126 kHz | 25 kHz | 390 kHz | 44 kHz | 138 kHz | extracted |
+| reversals / INL | 0 / <= 8% | 0 / 5.2% | 0 / 3.9% | 0 / 4.7% | 0 / 4.2% | 0 / 4.8% | extracted |
+| start-up to within 3% | <= 200 us | over 80 us | over 80 us | 11.1 us | over 80 us | over 80 us | extracted |
+| frequency shift under 100 mV ripple | <= 3% | 0.19% | 0.27% | 0.00% | 0.02% | 0.13% | extracted |
+| edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 29.9% | 14.4% | 12.6% | 13.5% | extracted |
+| power, enabled, input end that draws more | <= 1 uW | 0.286 uW | | | | | extracted |
+| power, disabled (project row) | <= 10 nW | 9.0 nW | | | | | extracted |
+| model against transistors, mid-scale | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.7% | model |
+| mismatch, sigma/mean of 20 fixed seeds (stretch) | <= 5% | 47% | | | | | extracted |
+
+"Over 80 us": the converter was not within 3% of a settled copy by the end of the start-up
+bench's 80 us; the body-bias generators settle in 0.26 ms at tt and up to 1.3 ms at ss_cold and
+fs (ndbb_dc, drawn NDBB, same run), so start-up there is expected to take about as long; it
+was not simulated past 80 us. At ss_cold the
+mid-scale figure still drifts by 0.10% a period when the bench stops at 96 us. Each open row,
+with its best figure and the attempts made at it, is in signoff/pending and the design notes.
+
+**RTL**, same run: the counter's self-checking bench, driven by the model's frequencies at every
+corner and both input ends, gives 0 failed checks (the code within one count of f times the gate,
+and equal to the FOUT edges inside the gate); the reset test gives 0 unknown outputs; the stock
+OpenROAD flow on sky130hd leaves 0 violations after detailed routing, with a worst setup slack of
+186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
+bench does not see a synchroniser's depth (signoff/pending, counter_cdc).
+
+## Start-up, ripple and power
+
+Start-up is measured from EN's rising edge, the converter starting disabled (VCTRL precharged,
+wells at rest), at both input ends, period by period against a copy started at its operating
+point in the same deck; the bench ends 80 us after enable. It meets 200 us only at ff_hot
+(11.1 us); elsewhere the generators' settling sets it (above).
+
+Under 100 mV pp of 20 MHz square ripple with 1 ns edges on VDDH the mid-scale frequency moves by
+0.27% at most and the output gives one edge per ring period at every corner: the core runs on
+VDDL alone, and the level shifter's VDDH Schmitt buffer has about 0.9 V of hysteresis
+(ls_edge, schematic, design notes: Level shifter).
+
+The converter draws 0.286 uW from both rails at tt with VIN at the input end that draws more,
+and 9.0 nW disabled (EN low: the timing NMOS gated off, VCTRL held at its precharge, both
+generators parked at their no-bias rails).
 
 ## Frequency against input
 
@@ -62,22 +112,22 @@ Lines: the model at each corner's own temperature and rails, 91 inputs; dots: th
 with the extracted core, eleven inputs (clean-clone run above). Drawn by `make plots`
 (gridos/plots.py) from the model's records of `make model` and that run's tuning records.
 
-**model**, `make model` of 2026-12-24 on the circuit of commit 7643ec3 (its tables are in
+**model**, `make model` of 2026-12-24 on the circuit of commit 236153f (its tables are in
 doc/model-records.md, written by that command):
 
 | corner | temp (C) | VDDL (mV) | f at 0 / 0.45 / 0.9 V (kHz) | span (kHz) | INL | jitter, one period (ns rms, estimate) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 350 | 703 / 646 / 594 | 109 | 4.3% | 8.5 |
-| ss_cold | 0 | 340 | 185 / 174 / 163 | 22 | 4.5% | 9.3 |
-| ff_hot | 70 | 360 | 2145 / 1976 / 1817 | 328 | 3.7% | 1.0 |
-| sf | 27 | 350 | 359 / 339 / 319 | 39 | 3.3% | 7.7 |
-| fs | 27 | 350 | 855 / 804 / 745 | 110 | 6.4% | 2.8 |
-| ss | 27 | 350 | 483 / 453 / 423 | 61 | 3.4% | 6.5 |
-| ff | 27 | 350 | 940 / 845 / 765 | 176 | 5.9% | 8.0 |
+| tt | 27 | 350 | 696 / 639 / 588 | 108 | 4.3% | 8.6 |
+| ss_cold | 0 | 340 | 181 / 171 / 160 | 21 | 4.7% | 9.3 |
+| ff_hot | 70 | 360 | 2134 / 1956 / 1789 | 345 | 3.6% | 1.1 |
+| sf | 27 | 350 | 350 / 331 / 312 | 38 | 3.2% | 7.8 |
+| fs | 27 | 350 | 849 / 800 / 742 | 107 | 7.3% | 3.0 |
+| ss | 27 | 350 | 476 / 446 / 416 | 60 | 3.5% | 6.5 |
+| ff | 27 | 350 | 933 / 839 / 758 | 175 | 5.5% | 7.9 |
 
-Sensitivities at tt (**model**, same run): 10 C cooler 632 kHz and 10 C warmer 649 kHz at
-mid-scale (+0.13%/C), VDDL 10 mV low 559 kHz and 10 mV high 682 kHz (about 0.95%/mV), and a
-mismatch sigma of 39% of the samples' mean over eight fixed seeds (405 to 1384 kHz).
+Sensitivities at tt (**model**, same run): 10 C cooler 625 kHz and 10 C warmer 642 kHz at
+mid-scale (+0.14%/C), VDDL 10 mV low 554 kHz and 10 mV high 675 kHz (about 0.95%/mV), and a
+mismatch sigma of 38% of the samples' mean over eight fixed seeds (401 to 1310 kHz).
 
 The frequency falls as the input rises: the follower lifts VCTRL, and the inversion-mode
 varactors take more charge from OUTA over the trigger's window.
@@ -87,7 +137,7 @@ varactors take more charge from OUTA over the trigger's window.
 The period-jitter figure is an **estimate**: ngspice has no periodic noise analysis, so the model
 takes the timing stage's output current noise from .noise with OUTA held at VSS (the start of the
 ramp), integrates it over one charge phase from 1 kHz, and divides by the timing current. It reads
-1.0 to 9.3 ns rms a period (table above), 0.55% of the period at tt. A reading counts
+1.1 to 9.3 ns rms a period (table above), 0.55% of the period at tt. A reading counts
 about 5000 periods at tt, so the counted frequency's share of it is far smaller; the dose budget
 below carries the one-period figure as an upper bound.
 
@@ -95,27 +145,28 @@ below carries the one-period figure as an upper bound.
 
 ![Dose-error budget](plots/dose_budget.png)
 
-**model**, `make model` of 2026-12-24: full scale is 0 to 0.9 V of sensor output, taken as
-25 Gy, so tt's span of 109 kHz gives 4.37 kHz/Gy. Each cause is the frequency error it makes at
-mid-scale, converted with tt's slope:
+**model**, `make model` of 2026-12-24 (commit 236153f): full scale is 0 to 0.9 V of sensor
+output, taken as 25 Gy, so tt's span of 108 kHz gives 4.32 kHz/Gy. Each cause is the frequency
+error it makes at mid-scale, converted with tt's slope:
 
 | cause | how | error (Gy) |
 |---|---|---|
-| process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -70.4 |
-| temperature | tt's slope over +/-10 C, taken to 0 and 70 C | +8.6 |
-| rail | VDDL +/-10 mV at tt | +19.9 |
-| mismatch | sigma over eight fixed seeds at tt | +73.3 |
+| process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -71.5 |
+| temperature | tt's slope over +/-10 C, taken to 0 and 70 C | +8.8 |
+| rail | VDDL +/-10 mV at tt | +19.7 |
+| mismatch | sigma over eight fixed seeds at tt | +69.8 |
 | nonlinearity | tt's INL over full scale | +1.1 |
 | jitter | one period's jitter as a share of the charge phase | +1.2 |
-| root sum of squares | | 103.9 |
+| root sum of squares | | 102.3 |
 
-By process corner: ss -44.2 Gy, ff +45.5 Gy, sf -70.4 Gy, fs +36.1 Gy. Before calibration the
+By process corner: ss -44.7 Gy, ff +46.1 Gy, sf -71.5 Gy, fs +37.2 Gy. Before calibration the
 converter's reading is thus off by several times its own full scale: process and mismatch each
 move f_mid by more than the whole span. The span is 17% of f_mid at tt, short of the
 specification's 200 kHz, and the body bias holds the NMOS timing current within 3.4% of tt
 (ndbb_hold) but leaves the PMOS edges to spread (process_spread_pct in signoff/pending). A
-one-point calibration at a known dose removes the process share; the mismatch share is
-per-die and needs the same.
+calibration at one known dose per die would take out the offset that process and mismatch
+leave; the slope also spreads (span 25 to 390 kHz over the corners), which needs a second
+point. Neither calibration is part of this IP.
 
 
 ## Area
@@ -128,8 +179,9 @@ per-die and needs the same.
 | follower | about 3100 | estimate: 22 high_po units of 0.35 x 200 um (1540), two 30 x 25 um MIM decaps (1500), the bias chain and the follower |
 | varactors | about 60 | estimate: two 8 x 2 um devices with their diffusion |
 | level shifter and enable buffer | about 150 | estimate from their device areas, twice for wiring |
-| counter | 2930 of cells, on an 8169 um2 die | routed (flow/run.sh) |
+| counter | 2930 of cells, on an 8169 um2 die | routed by flow/run.sh in the clean-clone run above |
 
-The converter without the counter takes about 7800 um2, of which the drawn core is 4494 um2.
+The converter without the counter takes about 7800 um2 (drawn core and estimates), of which the
+drawn core is 4494 um2.
 
 ![The drawn core](plots/core.png)

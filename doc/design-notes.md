@@ -560,7 +560,7 @@ core, the three changes above:
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| function (swing) | >= 90% | 100% | no value (mid drifts at 200 us) | 100% | 100% | 100% |
+| function (swing) | >= 90% | 100% | no value (mid still drifts when it stops) | 100% | 100% | 100% |
 | mid-scale f (kHz), 27 C | | 627 | no value (ss: about 456, drifting) | 828 (ff) | 349 | 844 |
 | tuning span (kHz) | >= 200 | 129 | no value (10 edges in 60 us) | 393 | no value (FOUT stopped, see Ring) | 147 |
 | INL / reversals | <= 8% / 0 | 5.4% / 0 | no value | 4.6% / 0 | no value | 3.7% / 0 |
@@ -583,8 +583,15 @@ ss_cold, with the tuning bench's cap raised from 60 to 100 us, 27 kHz, 0 reversa
 (`signoff sim signoff/gridos.toml tuning --corner C --samples 0 -j 1`); and the ripple bench's
 edge pairing (Integration, item 7).
 
+The clean-clone `.ci/run` of commit 236153f (2026-12-24, 1050 s, both configurations SIGNOFF
+OPEN), with both mended, gives every row a figure at every corner except function at ss_cold
+(mid still drifting when it stops), start-up at all but ff_hot, and the PDBB's settling at
+ss_cold. Against attempt 3 it moved tuning span to 126 / 25 / 390 / 44 / 138 kHz (tt, ss_cold,
+ff_hot, sf, fs), met reversals and INL (3.9 to 5.2%) and both ripple rows at every corner, and
+left mid at 620 kHz at tt, 338 at sf and 830 at fs. The table is in README.md.
+
 After three attempts these rows stay open with their best figures in signoff/pending:
-process_spread_pct (-44% at sf; no figure at ss, where mid drifts), tuning_span (its span
+process_spread_pct (-44% at sf; no figure at ss, where mid still drifts when it stops), tuning_span (its span
 follows the same edges), function at ss_cold (the PDBB settles in ms there), startup (the
 generators settle in 0.3 to several ms), st_low_margin and st_high_margin (the trigger's trips,
 sized three times), and in the core's configuration ndbb_settle and pdbb_settle (a high-gain node
