@@ -373,6 +373,15 @@ Failures met when the blocks were put together, oldest first.
    corners. ripple at ss_cold then gave 0.27% and no edge error, railstep 29.9%
    (`signoff sim signoff/gridos.toml BENCH --corner ss_cold --samples 0 -j 1`).
 
+9. The clean-clone `.ci/run` of commit cc5bd31 (docs and pending text only after 236153f) failed
+   once: in the model bench at ss_cold, ngspice stopped the whole-converter deck (mid) at the
+   start of its transient with "Fatal: Pclm = -0.00102272 is not positive" for bin 41 of the
+   follower's pfet_01v8 XMB12, so agreement and model_linearity had no value at ss_cold and the
+   varactor fault could not be judged. The same deck, byte for byte apart from its folder, passed
+   in the clean-clone run of 236153f and again when run alone afterwards (no Fatal in either), so
+   the parameter check's outcome is not repeatable; its cause was not found. It is listed in
+   signoff/pending (ngspice_model_check) and CI was run again.
+
 ## Level shifter and enable buffer
 
 gridos_ls is now the Wilson-mirror level shifter of the specification, with nfet_01v8_lvt inputs
