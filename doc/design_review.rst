@@ -156,8 +156,8 @@ simulated from its drawn layout.
      - Bench run lengths cannot come from another bench, and start-up grows with f.
      - Medium
      - Benches end themselves after enough fresh edges, with a hard cap.
-     - .ci/run wall time. Open: tuning takes about 10 minutes at ss_cold (signoff/pending,
-       bench_time).
+     - .ci/run wall time. Open: tuning takes 11 minutes at ss_cold and thirteen bench runs
+       take over 3 minutes in the clean-clone run of 23f22a8 (signoff/pending, bench_time).
    * - Case 1
      - The disabled follower shorts VDDH to VSS through its source.
      - High

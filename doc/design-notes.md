@@ -541,7 +541,9 @@ Attempt 1 (all rows): `signoff run signoff/gridos.toml` of 2026-12-23, the first
 
 Attempt 2 (all rows): `signoff run signoff/gridos.toml` of 2026-12-24, this revision (figures
 above). tuning_span 142 kHz at tt, 25 kHz at sf; process_spread_pct fs +21%, ff +44%, sf about
--72%; st_high_margin 41 to 91 mV; startup 79.9 us at ff_hot only. The changes that come next:
+-72%; st_high_margin 41 to 91 mV; st_low_margin 5 mV at ss_cold and 30 mV at sf (extracted; the
+first circuit's st_dc read the trips wrong, so attempt 1 has no figure for it); startup 79.9 us
+at ff_hot only. The changes that come next:
 a PDBB that follows the PMOS (or, failing that, a fixed strong forward bias of the PMOS wells),
 an NDBB whose well driver settles in tens of us, and fewer PMOS edges in the loop.
 
@@ -602,9 +604,11 @@ left mid at 620 kHz at tt, 338 at sf and 830 at fs. The table is in README.md.
 After three attempts these rows stay open with their best figures in signoff/pending:
 process_spread_pct (-44% at sf; no figure at ss, where mid still drifts when it stops), tuning_span (its span
 follows the same edges), function at ss_cold (the PDBB settles in ms there), startup (the
-generators settle in 0.3 to several ms), st_low_margin and st_high_margin (the trigger's trips,
-sized three times), and in the core's configuration ndbb_settle and pdbb_settle (a high-gain node
-on nA in the NDBB; pA of tail current in the PDBB at the slow corners) and ring_low_margin.
+generators settle in 0.3 to several ms), st_high_margin (the trigger's rising trip, sized three
+times), and in the core's configuration ndbb_settle (a high-gain node on nA in the NDBB). Three
+open rows have fewer than three recorded figures: st_low_margin and ring_low_margin (two, as the
+first circuit's st_dc read the trips wrong) and pdbb_settle (met by the first circuit's PDBB, lost
+with the rebuilt one: pA of tail current at the slow corners; one attempt at it).
 
 ## Crossings
 
