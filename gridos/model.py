@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -221,9 +222,24 @@ def ring_points(figures):
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
+def write_spiceinit(folder):
+    """The start-up file, swapped in whole so that an ngspice starting beside us never reads it
+    half written. A truncated one left a run without ng_nomodcheck and hsa, and the kit's
+    BSIM4 bins then stopped it with a parameter fatal."""
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, folder / ".spiceinit")
+
+
+def check_started(name, log):
+    """ngspice names its compatibility mode first; without hsa it did not read the start-up file."""
+    if "Compatibility modes selected: hs a" not in log:
+        raise ModelError(f"{name}: ngspice ran without the start-up file (no hsa compatibility mode)")
+
+
 def run(folder, name, text):
     """Runs one deck in the folder; its log must end cleanly."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -231,6 +247,7 @@ def run(folder, name, text):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {done.returncode} (see {folder / name}.log)")
+    check_started(name, log)
     return log
 
 

@@ -122,3 +122,15 @@ def test_charge_window_from_a_raised_start():
     points = [model.RingPoint(0.0, 0, 0, 0.3, 0.1), model.RingPoint(0.9, 0, 0, 0.3, 0.1)]
     expected = 1 / ((50e-15 * 1.225 * 0.2 + 30e-15 * 0.2) / 40e-9 + 200e-9)
     assert model.predict(period, charge, points, 0.45) == pytest.approx(expected, rel=1e-9)
+
+
+def test_run_without_the_startup_file_fails():
+    with pytest.raises(model.ModelError, match="start-up file"):
+        model.check_started("mid", "\nNote: No compatibility mode selected!\n\nCircuit: mid\n")
+    model.check_started("mid", "\nNote: Compatibility modes selected: hs a\n\nCircuit: mid\n")
+
+
+def test_startup_file_is_written_whole(tmp_path):
+    model.write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == model.SPICEINIT
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]

@@ -379,8 +379,14 @@ Failures met when the blocks were put together, oldest first.
    follower's pfet_01v8 XMB12, so agreement and model_linearity had no value at ss_cold and the
    varactor fault could not be judged. The same deck, byte for byte apart from its folder, passed
    in the clean-clone run of 236153f and again when run alone afterwards (no Fatal in either), so
-   the parameter check's outcome is not repeatable; its cause was not found. It is listed in
-   signoff/pending (ngspice_model_check) and CI was run again.
+   the parameter check's outcome is not repeatable; its cause was not found then. The failed
+   run's mid.log opens with "No compatibility mode selected!", where every good log reads
+   "Compatibility modes selected: hs a". The model bench starts its three decks (mid, charge,
+   ring) on threads in one folder, and each rewrote the folder's `.spiceinit` as it started, so
+   mid's ngspice read it while another thread had just truncated it. Without ng_nomodcheck the
+   kit's BSIM4 bins hit their parameter check, and without hsa its parameters read differently.
+   Fix: the start-up file is written to a temporary name and swapped in whole, and the model
+   refuses a log without the hsa mode (two tests in tests/test_model.py).
 
 ## Level shifter and enable buffer
 
