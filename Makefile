@@ -16,6 +16,7 @@ help:
 	@echo "make devices                         device study at every corner and at 0, 27 and 70 C"
 	@echo "make layout                          GDS of the drawn core into build/gds (make layout-png: doc/plots/core.png)"
 	@echo "make crossings                       block benches at the crossings of the ranges, outside CI"
+	@echo "make stepcut STEPCUT_CORNER=tt       mid, ripple and startup with the time step cut tenfold, outside CI"
 	@echo "make model                           model records at every corner, its tables in doc/model-records.md"
 	@echo "make plots                           datasheet plots from the model records and the last signoff run"
 
@@ -85,3 +86,19 @@ model: layout
 	  echo "Charge-based model fitted at each corner to the block benches with the extracted core (make model, run of $$(date +%F))."; echo; \
 	  $(PYTHON) -m gridos.model report; } > doc/model-records.md.new && mv doc/model-records.md.new doc/model-records.md
 	$(PYTHON) -m gridos.model frequencies > tb/model_frequencies.txt.new && mv tb/model_frequencies.txt.new tb/model_frequencies.txt
+
+# benches judged through the level shifter, rerun with their time step cut tenfold, outside CI
+STEPCUT_BENCHES ?= mid ripple startup
+STEPCUT_CORNER ?= tt
+.PHONY: stepcut
+stepcut: layout
+	@status=0; for bench in $(STEPCUT_BENCHES); do \
+	  tree=build/stepcut/$$bench.$(STEPCUT_CORNER); rm -rf $$tree; mkdir -p $$tree/build; \
+	  git ls-files | tar -cf - -T - | tar -xf - -C $$tree; cp -r build/gds $$tree/build/gds; \
+	  sed -i -e 's/^tran 2n 200u$$/tran 0.2n 200u/' -e 's/^tran 1n 100u$$/tran 0.1n 100u/' \
+	    -e 's/^tran 10n 90u$$/tran 1n 90u/' $$tree/benches/$$bench.sp; \
+	  if cmp -s benches/$$bench.sp $$tree/benches/$$bench.sp; then echo "stepcut: no step cut in $$bench" >&2; status=1; continue; fi; \
+	  (cd $$tree && signoff sim signoff/gridos.toml $$bench --corner $(STEPCUT_CORNER) --samples 0 -j 1 --out run) \
+	    > $$tree.log 2>&1 || status=1; \
+	  grep -h "^$$bench $(STEPCUT_CORNER)" $$tree.log || { echo "$$bench $(STEPCUT_CORNER): no figures"; status=1; }; \
+	done; exit $$status

@@ -499,8 +499,22 @@ their logs did not survive the machine's restart, so its failures are not record
 Slips that counter_sim does not catch, tried on a copy of rtl/ and tb/ (tb/run_bench.sh, 2026-12-24):
 the gate synchroniser's second stage dropped (gate_synced taken straight from gate) and the
 toggle synchroniser's second stage dropped both give failures = 0 over 253 checks. A zero-delay
-logic simulation has no metastability, so a synchroniser's depth is invisible to it; no
-structural check of the crossings stands in yet.
+logic simulation has no metastability, so a synchroniser's depth is invisible to it.
+
+The crossings are therefore checked on the netlist: tb/run_cdc.sh synthesises the RTL with Yosys
+(read_slang, proc, flatten, opt, opt_dff) and tb/cdc_check.py follows every flip-flop's data and
+enable cone back to flip-flops of the other clock. A single bit must enter a first stage straight
+from its source flop, and that stage must feed one flop of its own clock and nothing else; a bus
+may cross only into a register whose load enable is built from such synchronised flags. On the
+counter it finds three crossings (the gate, the toggle, and the count bus loaded under the
+synchronised toggle), all synchronised; with the gate's second stage dropped it counts one
+unsynchronised crossing, and with the toggle's dropped two (the toggle, and the code bus whose
+enable is then no longer a synchronised flag) (`signoff sim signoff/gridos.toml counter_cdc`, on
+the counter and on copies with each slip, 2026-12-24). The row counter_cdc holds it at zero and
+the planted fault tests/faults/gate_sync_single_stage.patch is caught by it. What it cannot see:
+the reset's release (reset_n has no synchroniser in either domain), the start input (a primary
+input has no clock here), whether the bus is really frozen while its enable fires (a property
+of the handshake), and the flow's mapped netlist (placement of the two stages, MTBF).
 
 The planted logic fault (tests/faults/counter_early_enable_drop.patch) drops EN as the reference
 gate closes, before the hand-back; counter_sim counts failures with it applied.
