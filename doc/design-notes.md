@@ -388,6 +388,23 @@ Failures met when the blocks were put together, oldest first.
    Fix: the start-up file is written to a temporary name and swapped in whole, and the model
    refuses a log without the hsa mode (two tests in tests/test_model.py).
 
+10. The converter benches that judge edges through the shifter were run again with the time
+   step cut tenfold (`make stepcut`, which copies the project into build/stepcut and cuts the
+   step of one deck's tran line; extracted core, 2026-12-24), each at one corner:
+
+   | bench, corner | step | figure at the bench's step | figure with the step cut |
+   |---|---|---|---|
+   | mid, tt | 2 ns -> 0.2 ns | 619.58 kHz, swing 100% | 619.66 kHz, swing 100% |
+   | ripple, tt | 1 ns -> 0.1 ns | shift 0.19%, 0 edge errors | shift 0.02%, 0 edge errors |
+   | startup, ff_hot | 10 ns -> 1 ns | 11.07 us | 6.49 us |
+
+   The left column is the clean-clone run of commit a55ebef. mid's frequency moved by 0.01% and
+   no edge was added or lost. startup's figure moved by 4.6 us, although its verdict did not: a
+   10 ns step quantises each FOUT edge to about 1% of an ff_hot period, which is a third of the
+   3% band that start-up is judged by, so the bench reads late. At 1 ns the run took about 48
+   minutes at ff_hot alone (6.4 at 10 ns), which CI cannot carry, so startup keeps its 10 ns
+   step and this shift stays listed in signoff/pending (step_cut_check).
+
 ## Level shifter and enable buffer
 
 gridos_ls is now the Wilson-mirror level shifter of the specification, with nfet_01v8_lvt inputs
