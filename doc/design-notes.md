@@ -292,6 +292,33 @@ of the long loads), settling at the slow corners (pA of tail current there), the
 +52 mV at tt, the wrong way). Its tt point moves strongly with XB1's width (1.2 to 1.4 um moves
 VBP from 141 to 270 mV), so mismatch is a risk.
 
+Settling, attempts 2 to 4 (2026-12-24). pdbb_dc on the drawn cell first (`signoff sim
+signoff/core.toml pdbb_dc --corner C --samples 0 -j 1`): tt 216 mV, settles in 177 us; sf 109 mV,
+4437 us; fs and ff_hot 0.2 us; ss_cold still drifting at 6 ms (about 127 mV). The rest were probe
+decks outside the project: pdbb_dc with the cell swapped in, which gives the schematic baseline
+exactly, and seeded size searches over the five corners.
+
+The load sets what is needed. With the output pair driven from an ideal gate at ss_cold, VBP
+settles in 295, 145, 88 and 15 us for 0.06, 0.10, 0.19 and 0.96 nA of standing current in the
+pull-down at the final point, so 50 us needs about 0.3 to 0.5 nA into roughly 0.25 to 0.3 pF.
+The cell carries about 20 pA there (70 pA at tt, where 0.25 pF x 26 mV / 70 pA predicts about
+150 us and 157 us was measured). At VBP near 116 mV that current needs XB3's gate within about
+30 mV of VSS, and every um of such a device leaks 22 nA at fs, so 2 to 3 um uses the whole fs
+budget. Q sits at 100 to 115 mV at the slow corners instead, and XB3 runs at a VSG of about 10 mV.
+
+| attempt | change | best figure | why it failed |
+|---|---|---|---|
+| 2 | size search on this topology, with optional Q-gated and tt pull-ups (400 tries) | tt 223 mV in 167 us, sf 1792 us, ss_cold 4302 us | no standing current at the slow corners; a local minimum |
+| 3 | pull-up on VBP gated by X, then Q, first for tt; then a feedback pull-up on Q under hard current caps | tt 41.6 us with fs at 59.7 nA, ff_hot 101 nA and 3.6 nA disabled (over); under the caps tt 102 us, sf 1577 us, ss_cold 4022 us | a pull-up that adds current at tt carries 10 to 20 times as much at fs and ff_hot, and about 400 times when gated by X |
+| 4 | an ENLB port: X, Y and Q always on, XB3 isolated by a PMOS on ENLB, a Q-gated pull-up on VBP | sf 44 us, ss_cold 106 us, tt 24 to 76 us, but VBP at 175 to 183 mV at the slow corners (111 to 116 before); searches that held the DC points gave sf 313 to 382, ss_cold 789 to 834, tt 91 to 108 us | Q does not reach VSS at the slow corners, so the standing current and the low VBP exclude each other |
+
+Why ENL alone cannot do it: a PMOS switched by the active-high ENL is on while disabled, so a
+gate that must fall at enable has to be pulled down by another PMOS, and the chain ends in a
+gate-on-VSS device. Near VSS that device gives 0.046 nS/um at ss_cold, yet at VDDL, where it sits
+while disabled, it carries 682 nA/um at tt; pulling even 10 fF to within 5 mV of VSS in 10 us
+takes about 90 um of it, about 60 uA disabled against 2.7 nA. The cell is left as it was, and
+pdbb_settle stays open after these attempts.
+
 ## Layout of the core
 
 layout/core.py draws gridos_ring, gridos_ndbb and gridos_pdbb from their subcircuits in cells/,
