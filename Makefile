@@ -66,7 +66,7 @@ CROSSING_BENCHES := st_dc ring_load follower_dc varactor_cv ndbb_dc pdbb_dc ls_e
 crossings:
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$bench.$$corner \
 	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep -h "^$$bench $$corner" build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no figures"; status=1; }; \
 	done; done; exit $$status

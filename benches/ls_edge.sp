@@ -398,8 +398,10 @@ let ripple_short_edge_errors = abs(nrf - 12) + abs(nff - 12)
 let overlap_edge_errors = abs(nrg - 12) + abs(nfg - 12)
 let half_duty_edge_errors = abs(nrh - 12) + abs(nfh - 12)
 let input_edge_errors = abs(nib - 24) + abs(nic - 24) + abs(nif - 24) + abs(nig - 24) + abs(nih - 24)
+let all_edge_errors = edge_errors + short_edge_errors + ripple_short_edge_errors + overlap_edge_errors + half_duty_edge_errors
 print edge_errors short_edge_errors ripple_short_edge_errors overlap_edge_errors half_duty_edge_errors
 print input_edge_errors
+print all_edge_errors
 
 * D: enable levels averaged over ten ripple periods with EN high, then low, and the ripple
 * left on the core-rail outputs; E: leakage on clean rails in both states

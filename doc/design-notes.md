@@ -462,7 +462,10 @@ ss_cold the step was cut to 0.1 ns only. Eight mismatch samples at tt gave no ed
 ring's duty, but one drew 366 nW (budget 350 nW) and one missed every edge of the 50% clock. The
 50% clock at ss_cold misses because the falling edge relies on the mirror lifting A with INB's
 current (26 nA at ss_cold's VBN); the ring's SN is high only during the reset, so the converter
-does not use that duty. In the converter at tt the shifter gives one FOUT edge per ring period
+does not use that duty. With the NDBB of the third attempt (VBN 271 mV at ss_cold) the 50% clock gives no edge error at
+ss_cold either (`signoff sim signoff/gridos.toml ls_edge --corner ss_cold`, 2026-12-24: delays 215 /
+806 ns, 79 nW at 0.5 MHz), so ls_edge now has a row, ls_edges, that holds the sum of its five
+cases' edge errors at zero at every corner. In the converter at tt the shifter gives one FOUT edge per ring period
 (mid at tt: 769 kHz, full swing; ripple at tt: no edge error; power at tt 0.339 uW, each from
 `signoff sim signoff/gridos.toml BENCH --corner tt` after the last change).
 
