@@ -123,6 +123,49 @@ beat NS1's 3 um, so S1 did not fall within the short reset pulse. Fix: S1 takes 
 ratio, PS1 2/0.5 against NS1 6/0.5, which follows SY at every corner in the driver; the two add
 4 um2 of gate to SY beside the reset gate's 12, and the drawn ring keeps its 1925 um2.
 
+### The trigger's falling trip (st_low_margin, attempt 4, not kept)
+A fourth sizing of the trigger aimed at V_M- at ss_cold and sf alone, with the topology kept, in a
+worktree of its own (2026-12-24; st_dc and ring_load through `signoff sim`, schematic and
+extracted, mid with the extracted core). Sigma moves V_M- only weakly: P1 and P3 share a body, so
+the PMOS shift cancels at YP, while P2 sees the input at its gate and through YP, and about a third
+of a ratio's nUT ln reaches V_M-. A P3 fifteen times weaker (0.42/2) was predicted to give +28 mV
+and gave +13 on st_dc. What st_dc reads at ss_cold is mostly how fast P1 and P2 charge SX (about
+25 fF on 0.5 to 3 nA), and the lvt PMOS bins decide that: at ss_cold an L = 0.5 device carries two
+to five times less per um at W = 4 to 8 than at W up to 3, and L = 0.35 about seven times L = 0.5.
+
+| device | kept | attempt 4 |
+|---|---|---|
+| P1 / P2 | 2/0.5, 2/0.5 | 3/0.38, 3/0.35 |
+| P3 | 1.2/1 | 0.55/0.35 |
+| N1 / N2 / N3 | 6/0.5, 6/0.5, 0.84/1 | 28/0.5, 12/0.5, 0.42/1 |
+
+Extracted, attempt 4 against the kept sizing: V_M- 109 mV at ss_cold (54) and 125 at sf (72),
+at least 187 elsewhere, and the top margin up at every corner (55 mV at fs, from 44); DRC and LVS
+clean, ring 2040 um2. But the P2 that lifts V_M- at ss_cold also ends the reset early at fs: OUTA's
+bottom there rose from 47 to 105 mV with the wells held, mid gave 606 / 390 / 910 kHz at tt / sf /
+fs (620 / 338 / 830 kept), so fs moved from +34% to +50% against tt, and ring_load at fs lost its
+low-level measure (OUTA no longer falls below 0.1 V), which the model's fit reads. Every sizing
+with P2 at 3/0.35 gave fs/tt of 1.34 to 1.43 on the schematic; the sizings that kept fs (P2 at
+3/0.5, or the weaker P3 alone) reached 72 to 75 mV at ss_cold. The main figure and the model come
+first, so the kept sizing stays and st_low_margin stays open with three recorded figures (5, 54
+and 109 mV at ss_cold, the last not kept).
+
+The trip levels also depend on the ramp. st_dc's OUTA ramp rises at 17.5 mV/us; run at one fifth
+and one twentieth of that rate (copies of the deck outside the project, extracted core,
+2026-12-24), the kept trigger reads:
+
+| corner | V_M- (mV), 1 / 1/5 / 1/20 of the rate | top margin (mV), the same |
+|---|---|---|
+| ss_cold | 54 / 105 / 133 | 58 / 103 / 129 |
+| sf | 72 / 115 / 134 | 106 / 143 / 161 |
+| fs | 236 / 251 / 257 | 44 / 57 / 62 |
+
+The readings have not converged at one twentieth, so at the slow corners the margins are set by
+the trigger's speed rather than by a static ratio. The bench keeps its rate: OUTA's own ramp in the
+ring is faster still (about 240 mV/us at tt from ring_load's ramp share, and at least 49 mV/us at
+ss_cold, where the whole 5.7 us period is spent on under 0.3 V), and its reset edge much faster,
+so a slower ramp would report margins that the ring never sees.
+
 ## Follower and varactors
 
 The input divider (22 kit high_po units, about 4.5 MOhm) is tapped 10 units above VSS, a gain of
@@ -672,10 +715,11 @@ After three attempts these rows stay open with their best figures in signoff/pen
 process_spread_pct (-44% at sf; no figure at ss, where mid still drifts when it stops), tuning_span (its span
 follows the same edges), function at ss_cold (the PDBB settles in ms there), startup (the
 generators settle in 0.3 to several ms), st_high_margin (the trigger's rising trip, sized three
-times), and in the core's configuration ndbb_settle (a high-gain node on nA in the NDBB). Three
-open rows have fewer than three recorded figures: st_low_margin and ring_low_margin (two, as the
-first circuit's st_dc read the trips wrong) and pdbb_settle (met by the first circuit's PDBB, lost
-with the rebuilt one: pA of tail current at the slow corners; one attempt at it).
+times), and in the core's configuration ndbb_settle (a high-gain node on nA in the NDBB).
+st_low_margin and ring_low_margin have three recorded figures since the trigger's fourth sizing
+(section Ring: it met them and was not kept, as it moved fs to +50%), and pdbb_settle has four
+attempts since the settling search (section PDBB: 50 us needs standing current at the slow
+corners that a PMOS-only stage switched by ENL cannot give). All of them stay open.
 
 ## Crossings
 
