@@ -61,7 +61,7 @@ layout-png: layout
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := st_dc ring_load follower_dc varactor_cv ndbb_dc pdbb_dc ls_edge mid
+CROSSING_BENCHES := st_dc ring_load follower_dc varactor_cv ndbb_dc pdbb_dc ls_edge mid tuning
 .PHONY: crossings
 crossings:
 	@mkdir -p build/crossings

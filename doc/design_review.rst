@@ -25,8 +25,11 @@ simulated from its drawn layout.
        nfet_01v8); the PDBB rebuilt as three PMOS stages on a gate-on-source sensor.
      - ndbb_dc and pdbb_dc with the wells' junction loads, from disabled. Open after three
        attempts: the NDBB settles in 0.26 ms at tt and 1.2 to 1.3 ms at fs and ss_cold (a
-       high-gain node on nA drives its output stage), the PDBB in 2.2 ms at sf and not within
-       6 ms at ss_cold, so the converter's benches wait 16 us for the wells and start-up misses.
+       high-gain node on nA drives its output stage), the PDBB in 4.4 ms at sf (drawn) and not
+       within 6 ms at ss_cold after four attempts (50 us needs 0.3 to 0.5 nA of standing
+       current at the slow corners, which a PMOS-only stage switched by ENL cannot give within
+       its fs and disabled budgets), so the converter's benches wait 16 us for the wells and
+       start-up misses.
    * - DR2
      - The VCTRL window does not fit both the varactor's C-V and the follower's headroom.
      - High
@@ -58,8 +61,10 @@ simulated from its drawn layout.
      - High
      - Six-transistor trigger on the generated bodies; skews named by device.
      - st_dc (slow transient ramp, both ways) at every corner; function row. Open: the
-       trigger switches both ways at every corner (extracted), but V_M+ sits 41 to 91 mV under
-       VDDL and V_M- falls to 5 mV at ss_cold (rows st_high_margin, st_low_margin pending).
+       trigger switches both ways at every corner (extracted), but V_M+ sits 44 to 106 mV under
+       VDDL and V_M- at 54 mV at ss_cold and 72 at sf (rows st_high_margin, st_low_margin
+       pending). A fourth sizing met V_M- (109 and 125 mV) but moved fs to +50% against tt and
+       was not kept.
    * - DR7
      - The settling test passes drifts and stopped rings.
      - High
@@ -117,8 +122,11 @@ simulated from its drawn layout.
        buffer and a tapered output.
      - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
        gives one FOUT edge per ring period under ripple at every corner (rail_edges 0, clean-clone
-       run of commit 236153f); ls_edge's 50% clock at ss_cold and one
-       mismatch sample's power stay open (signoff/pending, level_shifter_corners).
+       run of commit 236153f); row ls_edges holds ls_edge's five cases at zero edge errors at
+       every corner (its 50% clock at ss_cold gives none since the NDBB of the third attempt),
+       and misses at sf with 10 edge errors in the 59 ns pulse with ripple. That miss and one
+       mismatch sample's power stay open (signoff/pending, ls_edges and
+       level_shifter_corners).
    * - DR15
      - The disabled converter draws more than half its enabled power.
      - High

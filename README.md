@@ -65,13 +65,23 @@ signoff/pending. "no value" means that the bench ran but its output could not be
 | core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 29.9% | 14.4% | 12.6% | 13.5% | printed |
 | mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 47% | | | | | printed |
 
+Two rows came after that run, each from `signoff sim signoff/gridos.toml BENCH --corner C` on
+2026-12-24 with the extracted core: the level shifter alone (ls_edges, the sum of ls_edge's
+edge errors over its 25% and 10% clocks with and without ripple, overlapping inputs and a 50%
+clock) gives 0 at tt, ss_cold, ff_hot and fs and 10 at sf, all in the 59 ns pulse with ripple
+(listed in signoff/pending), and the counter's clock-domain crossings
+(counter_cdc, its synthesised netlist checked by tb/cdc_check.py) give 3 crossings, all
+synchronised.
+
 The gated counter (rtl/gridos_counter.sv, same run): its self-checking bench driven by the
 model's frequencies gives 0 failed checks, the reset test 0 unknown outputs, and the stock
 OpenROAD flow on sky130hd 0 violations after detailed routing with a worst setup slack of
 186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
 four planted faults (the NDBB's well driver typed ten times too narrow, the varactors' pins
 swapped, EN dropped before the hand-back, and the drawn ring's p-well taps run to VSS instead of
-VBN) are each caught, by ndbb_hold, model_linearity, counter_bench and LVS.
+VBN) are each caught, by ndbb_hold, model_linearity, counter_bench and LVS. A fifth, the gate
+synchroniser's second stage dropped, is caught by counter_cdc, since a zero-delay bench cannot
+see a synchroniser's depth.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic) and LVS: ring 1925 um2, NDBB
 1688 um2, PDBB 881 um2.
@@ -113,7 +123,9 @@ runs the device study at every corner and at 0, 27 and 70 C. `make layout` write
 core's GDS into build/gds from layout/core.py (`make check` does this first), and `make
 layout-png` draws doc/plots/core.png. `make crossings` runs the block benches at the crossings
 of the specification's ranges (slow and cold, fast and hot at low supply, passives against the
-transistors), outside CI, and leaves its logs in build/crossings.
+transistors), outside CI, and leaves its logs in build/crossings. `make stepcut
+STEPCUT_CORNER=tt` reruns mid, ripple and startup, which judge edges through the level shifter,
+on a copy whose time step is cut tenfold (build/stepcut).
 
 `make model` fits the model (gridos/model.py) at every corner with the extracted core, over 91
 inputs, at +/-10 C and +/-10 mV of VDDL, over eight mismatch seeds at tt and with a .noise

@@ -508,7 +508,13 @@ current (26 nA at ss_cold's VBN); the ring's SN is high only during the reset, s
 does not use that duty. With the NDBB of the third attempt (VBN 271 mV at ss_cold) the 50% clock gives no edge error at
 ss_cold either (`signoff sim signoff/gridos.toml ls_edge --corner ss_cold`, 2026-12-24: delays 215 /
 806 ns, 79 nW at 0.5 MHz), so ls_edge now has a row, ls_edges, that holds the sum of its five
-cases' edge errors at zero at every corner. In the converter at tt the shifter gives one FOUT edge per ring period
+cases' edge errors at zero at every corner. Run at all five corners when the row was added
+(`signoff sim signoff/gridos.toml ls_edge --corner C`, 2026-12-24, extracted NDBB), it gives 0 at
+tt, ss_cold, ff_hot and fs but 10 at sf, all in the 10% pulse with VDDH ripple (59 ns at the
+bench's 1.7 MHz), although that case gave none at sf in the table above. The NDBB has changed
+since (VBN 76 mV at sf now), and the shifter has not been mended yet; the ring's reset pulse at
+sf lasts about 0.4 us, and rail_edges in the converter gives 0 there. The row stays, listed in
+signoff/pending. In the converter at tt the shifter gives one FOUT edge per ring period
 (mid at tt: 769 kHz, full swing; ripple at tt: no edge error; power at tt 0.339 uW, each from
 `signoff sim signoff/gridos.toml BENCH --corner tt` after the last change).
 
@@ -726,22 +732,27 @@ corners that a PMOS-only stage switched by ENL cannot give). All of them stay op
 `make crossings` runs each block's shortest bench once at slow and cold (ss_cold: ss, 0 C,
 1.62 V, 0.34 V), fast and hot at low supply (ff_hot_low: ff, 70 C, 1.62 V, 0.34 V), and the
 passives against the transistors (ff_rc_high: ff, 70 C, res and cap high; ss_rc_low: ss, 0 C,
-res and cap low), from signoff/crossings/crossings.toml, every block as its schematic. Run of
-2026-12-24 on this revision:
+res and cap low), from signoff/crossings/crossings.toml, every block as its schematic, and the
+tuning bench where varactor_cv's prediction of the linearity passes 8%. Run of 2026-12-24 on the
+third sizing (the cells of commit a55ebef, unchanged since; the first run, on the second revision, found the same
+misses and a ring too slow to give a figure in 60 us):
 
 | bench | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
-| st_dc V_M+ / V_M- (mV) | 285 / 18 | 271 / 227 | 282 / 237 | 285 / 18 |
-| ring_load | under 8 periods in 60 us | no figure (bench lacked may_fail, mended since) | as ff_hot_low | under 8 periods in 60 us |
+| st_dc V_M+ / V_M- (mV) | 273 / 62 | 269 / 233 | 280 / 242 | 273 / 62 |
+| ring_load f at 0 / 0.9 V (kHz), PMOS share | 206 / 178, 27.7% | 1883 / 1542, 3.4% | 2318 / 1886, 4.4% | 206 / 178, 27.6% |
 | follower_dc VCTRL 0 / 0.9 V (V), headroom (mV) | 0.960 / 1.343, 277 | 0.807 / 1.197, 423 | 0.854 / 1.251, 729 | 0.960 / 1.340, 280 |
 | varactor_cv predicted INL | 8.6% | 4.9% | 8.1% | 8.4% |
-| ndbb_dc VBN (mV), residual | 290, 0.53x | 26, +44% | 11, +105% | 290, 0.53x |
-| pdbb_dc VBP (mV) | 226 | 243 | 255 | 226 |
-| ls_edge delays (ns), power at the corner's rate | 232 / 290, 60 nW at 0.5 MHz | 24 / 57, 658 nW at 4 MHz | 18 / 46, 1115 nW at 4 MHz | as ss_cold, 0 edge errors |
-| mid (whole converter) | under 11 edges in 60 us | 1888 kHz, full swing | 2387 kHz, full swing | under 11 edges in 60 us |
+| tuning span, reversals, INL | | | 428 kHz, 0, 5.4% | 29 kHz, 0, 3.6% |
+| ndbb_dc VBN (mV), timing current against tt | 280, -48% | 26, +53% | 10, +117% | 280, -48% |
+| pdbb_dc VBP (mV) | still drifting at 6 ms | 279 | 302 | still drifting at 6 ms |
+| ls_edge delays (ns), power, edge errors | 215 / 806, 79 nW at 0.5 MHz, 0 | 22 / 98, 703 nW at 4 MHz, 0 | 16 / 79, 1177 nW at 4 MHz, 0 | as ss_cold |
+| mid (whole converter) | still drifting when it stops | 1678 kHz, full swing | 2045 kHz, full swing | still drifting when it stops |
 
-Nothing stops working at the crossings that does not already fail at ss_cold or ff_hot: the ring
-is too slow at 0 C with the slow process (ss_cold's own miss), the trigger's V_M- falls to 18 mV
-there (st_low_margin), and the predicted INL at ss_cold and with the passives high reaches
-8.1 to 8.6%. No crossing is kept as a row yet; these misses are listed in signoff/pending under
-the rows they share with ss_cold.
+Nothing stops working at the crossings that does not already fail at ss_cold or ff_hot. The
+slow crossings repeat ss_cold's misses (mid and the PDBB still settling, V_M- at 62 mV, a span
+near 29 kHz), and the fast ones run the timing NMOS 1.5 to 2.2 times tt's current, as ff_hot does
+(the NDBB can only forward-bias). varactor_cv's predicted INL of 8.1 to 8.6% is pessimistic: the
+tuning bench with the passives against the transistors gives 5.4% and 3.6% with no reversal, so
+the linearity row holds there. No crossing is kept as a row; the misses are listed in
+signoff/pending under the rows they share with ss_cold.
