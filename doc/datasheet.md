@@ -86,19 +86,27 @@ corner and both input ends, gives 0 failed checks (the code within one count of 
 and equal to the FOUT edges inside the gate); the reset test gives 0 unknown outputs; the stock
 OpenROAD flow on sky130hd leaves 0 violations after detailed routing, with a worst setup slack of
 186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
-bench does not see a synchroniser's depth (signoff/pending, counter_cdc).
+bench cannot see a synchroniser's depth, so the crossings are checked on the synthesised netlist
+(counter_cdc, `signoff sim signoff/gridos.toml counter_cdc` of 2026-12-24): three crossings, the
+gate and the toggle through two-flop synchronisers and the count bus loaded under the
+synchronised toggle, none unsynchronised. Reset release and the start input are not covered by
+that check; reset_n should be released synchronously to both clocks by the integrating logic.
 
 ## Start-up, ripple and power
 
 Start-up is measured from EN's rising edge, the converter starting disabled (VCTRL precharged,
 wells at rest), at both input ends, period by period against a copy started at its operating
 point in the same deck; the bench ends 80 us after enable. It meets 200 us only at ff_hot
-(11.1 us); elsewhere the generators' settling sets it (above).
+(11.1 us); elsewhere the generators' settling sets it (above). The bench runs at a 10 ns step,
+which reads start-up late: with the step cut to 1 ns the same corner gives 6.5 us (`make stepcut
+STEPCUT_CORNER=ff_hot`, 2026-12-24, extracted).
 
 Under 100 mV pp of 20 MHz square ripple with 1 ns edges on VDDH the mid-scale frequency moves by
 0.27% at most and the output gives one edge per ring period at every corner: the core runs on
 VDDL alone, and the level shifter's VDDH Schmitt buffer has about 0.9 V of hysteresis
-(ls_edge, schematic, design notes: Level shifter).
+(ls_edge, schematic, design notes: Level shifter). Driven alone with harder inputs than the ring
+gives it, the shifter misses 10 edges at sf in a 59 ns input pulse under the same ripple
+(ls_edge, 2026-12-24); the ring's shortest pulse at sf lasts about 0.4 us.
 
 The converter draws 0.286 uW from both rails at tt with VIN at the input end that draws more,
 and 9.0 nW disabled (EN low: the timing NMOS gated off, VCTRL held at its precharge, both
