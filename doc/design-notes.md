@@ -511,7 +511,10 @@ ss_cold either (`signoff sim signoff/gridos.toml ls_edge --corner ss_cold`, 2026
 cases' edge errors at zero at every corner. Run at all five corners when the row was added
 (`signoff sim signoff/gridos.toml ls_edge --corner C`, 2026-12-24, extracted NDBB), it gives 0 at
 tt, ss_cold, ff_hot and fs but 10 at sf, all in the 10% pulse with VDDH ripple (59 ns at the
-bench's 1.7 MHz), although that case gave none at sf in the table above. The NDBB has changed
+bench's 1.7 MHz), although that case gave none at sf in the table above. A probe copy of the
+deck that wrote the F copy's waveforms shows whole pulses lost: 7 of 12 come through, while the
+same pulse without ripple (copy C) gives all 12, so the ripple's phase decides whether X charges
+through the slow PMOS mirror within 59 ns at sf. The NDBB has changed
 since (VBN 76 mV at sf now), and the shifter has not been mended yet; the ring's reset pulse at
 sf lasts about 0.4 us, and rail_edges in the converter gives 0 there. The row stays, listed in
 signoff/pending. In the converter at tt the shifter gives one FOUT edge per ring period
