@@ -4,7 +4,7 @@
 * 1.2 nA/um with the body on VSS and 12 nA/um with it at VDDL.
 
 * Wilson mirror
-* INA, the ring's short pulse, pulls A down and MPX charges X at two to three times INA's current.
+* INA, the ring's short pulse, pulls A down and MPX charges X at a multiple of INA's current.
 * INB pulls X down once MPA has lifted A and cut MPX. Each state ends with the conducting input's
 * path cut, so neither draws more than leakage. The mirror ratio is fixed: a ratio switched by
 * the output state sped up the falling edge but made the mirror oscillate while both inputs
@@ -13,9 +13,10 @@
 XMNA A INA VSS VBN sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.5 ps=13.16 pd=7
 * INB input: L = 0.5 gives 2.4x L = 0.15 at ss, 0 C; two fingers, shared drain
 XMNX X INB VSS VBN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1 ps=9.16 pd=5
-* mirror 1:4 in width, 1:3 to 1:2 in current over corners (MPA sees the larger drain voltage)
+* mirror 1:6 in width (MPA sees the larger drain voltage): at 1:4 the slow PMOS at sf lost
+* whole 59 ns pulses under VDDH ripple
 XMPA A M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMPM M M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XMPM M M VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 as=0.73 ad=0.73 ps=5.62 pd=5.62
 * output device: lvt, X tops out 0.3 V under VDDH; minimum gate on A
 XMPX X A M VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

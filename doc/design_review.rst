@@ -123,9 +123,9 @@ simulated from its drawn layout.
      - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
        gives one FOUT edge per ring period under ripple at every corner (rail_edges 0, clean-clone
        run of commit 236153f); row ls_edges holds ls_edge's five cases at zero edge errors at
-       every corner (its 50% clock at ss_cold gives none since the NDBB of the third attempt),
-       and misses at sf with 10 edge errors in the 59 ns pulse with ripple. That miss and one
-       mismatch sample's power stay open (signoff/pending, ls_edges and
+       every corner (its 50% clock at ss_cold gives none since the NDBB of the third attempt;
+       the mirror was widened to 1:6 when the row found 10 edge errors at sf in the 59 ns
+       pulse with ripple). One mismatch sample's power stays open (signoff/pending,
        level_shifter_corners).
    * - DR15
      - The disabled converter draws more than half its enabled power.

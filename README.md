@@ -68,8 +68,8 @@ signoff/pending. "no value" means that the bench ran but its output could not be
 Two rows came after that run, each from `signoff sim signoff/gridos.toml BENCH --corner C` on
 2026-12-24 with the extracted core: the level shifter alone (ls_edges, the sum of ls_edge's
 edge errors over its 25% and 10% clocks with and without ripple, overlapping inputs and a 50%
-clock) gives 0 at tt, ss_cold, ff_hot and fs and 10 at sf, all in the 59 ns pulse with ripple
-(listed in signoff/pending), and the counter's clock-domain crossings
+clock) gives 0 at every corner since its mirror was widened (it lost 10 edges at sf in the
+59 ns pulse with ripple before; doc/design-notes.md, Level shifter), and the counter's clock-domain crossings
 (counter_cdc, its synthesised netlist checked by tb/cdc_check.py) give 3 crossings, all
 synchronised.
 

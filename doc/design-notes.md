@@ -514,10 +514,13 @@ tt, ss_cold, ff_hot and fs but 10 at sf, all in the 10% pulse with VDDH ripple (
 bench's 1.7 MHz), although that case gave none at sf in the table above. A probe copy of the
 deck that wrote the F copy's waveforms shows whole pulses lost: 7 of 12 come through, while the
 same pulse without ripple (copy C) gives all 12, so the ripple's phase decides whether X charges
-through the slow PMOS mirror within 59 ns at sf. The NDBB has changed
-since (VBN 76 mV at sf now), and the shifter has not been mended yet; the ring's reset pulse at
-sf lasts about 0.4 us, and rail_edges in the converter gives 0 there. The row stays, listed in
-signoff/pending. In the converter at tt the shifter gives one FOUT edge per ring period
+through the slow PMOS mirror within 59 ns at sf. Fix: the mirror's diode MPM from 1.68 to
+2.52 um (1:6 against MPA), so MPX charges X at a larger multiple of INA's current. Widening INA's
+input instead (9 or 12 um) lost every edge of both 59 ns pulse copies at sf (48 edge errors);
+its cause was not looked into. With the 1:6 mirror ls_edges gives 0 at every corner (`signoff sim signoff/gridos.toml
+ls_edge --corner C`, 2026-12-24): delays 32.5 / 230 ns and 344 nW at tt (34.5 / 205 ns and 334 nW
+before), 47 ns rise at sf, 205 / 919 ns and 83 nW at ss_cold, 14.8 / 85.5 ns and 1212 nW at
+ff_hot, 54 / 262 ns and 385 nW at fs. In the converter at tt the shifter gives one FOUT edge per ring period
 (mid at tt: 769 kHz, full swing; ripple at tt: no edge error; power at tt 0.339 uW, each from
 `signoff sim signoff/gridos.toml BENCH --corner tt` after the last change).
 
