@@ -55,7 +55,7 @@ simulated from its drawn layout.
        (V_top - V_start)) / I plus the loop's delays, Q_var from the varactor pair on the
        follower and the levels, I and C_par from ring_load at the same corner.
      - Agreement row (model bench, extracted core) in the clean-clone `.ci/run` of commit
-       236153f: 3.2% at tt, 3.0% at ss_cold, 1.7% at ff_hot, 2.2% at sf, 3.7% at fs. Closed.
+       d159be6: 3.2% at tt, 3.0% at ss_cold, 1.7% at ff_hot, 2.2% at sf, 3.6% at fs. Closed.
    * - DR6
      - Schmitt ratios sized at the wrong skew.
      - High
@@ -75,8 +75,8 @@ simulated from its drawn layout.
      - High
      - The period is set by the NMOS: the ramp is a mirror of the timing NMOS's current.
      - devices bench; fmid rows; process_spread_pct goal. Open after three attempts: sf -45%,
-       fs +34%, ff +32%, ss about -27% and still drifting when mid stops (clean-clone run of
-       commit 236153f).
+       fs +34%, ff +32%, ss still drifting when mid stops (clean-clone run of commit d159be6;
+       about -27% in the earlier runs).
    * - DR9
      - Model calibration loads move with the cap corner.
      - Medium
@@ -89,7 +89,7 @@ simulated from its drawn layout.
      - Medium
      - Benches start from the operating point and end themselves once they have enough
        fresh edges (stop and resume), with a hard cap.
-     - .ci/run prints its wall time: 1050 s on a clean clone of commit 236153f (8 cores).
+     - .ci/run prints its wall time: 1257 s on a clean clone of commit d159be6 (8 cores).
        mid at ss_cold stops on its edge count while its periods still drift (function row
        pending).
    * - DR11
@@ -122,7 +122,7 @@ simulated from its drawn layout.
        buffer and a tapered output.
      - ls_edge; rail_edges; mismatch samples. Partly closed: the specified block is built and
        gives one FOUT edge per ring period under ripple at every corner (rail_edges 0, clean-clone
-       run of commit 236153f); row ls_edges holds ls_edge's five cases at zero edge errors at
+       run of commit d159be6); row ls_edges holds ls_edge's five cases at zero edge errors at
        every corner (its 50% clock at ss_cold gives none since the NDBB of the third attempt;
        the mirror was widened to 1:6 when the row found 10 edge errors at sf in the 59 ns
        pulse with ripple). One mismatch sample's power stays open (signoff/pending,
@@ -132,7 +132,7 @@ simulated from its drawn layout.
      - High
      - Project row power_off tightened to 10 nW; timing NMOS gated by ENL.
      - power bench, row power_off: 9.0 nW at tt with the rebuilt PDBB (clean-clone run of
-       commit 236153f). Closed.
+       commit d159be6). Closed.
    * - DR16
      - A 6% PMOS-timed share cannot be reached with large devices on SY.
      - High
@@ -164,8 +164,9 @@ simulated from its drawn layout.
      - Bench run lengths cannot come from another bench, and start-up grows with f.
      - Medium
      - Benches end themselves after enough fresh edges, with a hard cap.
-     - .ci/run wall time. Open: tuning takes 11 minutes at ss_cold and thirteen bench runs
-       take over 3 minutes in the clean-clone run of 23f22a8 (signoff/pending, bench_time).
+     - .ci/run wall time. Open: tuning takes 11.5 minutes at ss_cold and sixteen bench runs
+       take over 3 minutes in the clean-clone run of d159be6, which took 1257 s in all
+       (signoff/pending, bench_time).
    * - Case 1
      - The disabled follower shorts VDDH to VSS through its source.
      - High

@@ -35,43 +35,43 @@ charge is set by NMOS devices that the NDBB holds across corners.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 236153f on 2026-12-24 (1050 s on
+Every figure below is from the clean-clone `.ci/run` of commit d159be6 on 2026-12-24 (1257 s on
 8 cores), which runs `signoff run` on signoff/core.toml and signoff/gridos.toml: **extracted**
 means the ring and both generators simulated from their drawn layout and the other blocks from
-their schematics; the model's figures are from `make model` on the same circuit. Both
-configurations end in SIGNOFF OPEN: everything that fails is listed, with its reason, in
-signoff/pending. "no value" means that the bench ran but its output could not be judged.
+their schematics; the model's figures are from `make model` on the circuit of commit 236153f,
+whose core is unchanged since. Both configurations end in SIGNOFF OPEN: everything that fails is
+listed, with its reason, in signoff/pending. "no value" means that the bench ran but its output
+could not be judged.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
 |---|---|---|---|---|---|---|---|
 | function (swing at mid-scale) | >= 90% | 100% | no value (still drifting, about 176 kHz) | 100% | 100% | 100% | met at tt (function_tt); open at ss_cold |
-| mid-scale frequency, 27 C | | 620 kHz | ss: about 450 kHz, drifting | ff: 819 kHz | 338 kHz | 830 kHz | process spread open: sf -45%, fs +34% against 30% |
-| mid-scale frequency, own conditions | | 620 kHz | about 176 kHz | 1924 kHz | 338 kHz | 830 kHz | |
-| tuning span | >= 200 kHz | 126 kHz | 25 kHz | 390 kHz | 44 kHz | 138 kHz | open |
+| mid-scale frequency, 27 C | | 620 kHz | ss: no value, drifting | ff: 819 kHz | 338 kHz | 830 kHz | process spread open: sf -45%, fs +34% against 30% |
+| mid-scale frequency, own conditions | | 620 kHz | 176 kHz in the model bench's run, still drifting | 1924 kHz | 338 kHz | 830 kHz | |
+| tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | open |
 | reversals | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| linearity (INL) | <= 8% | 5.2% | 3.9% | 4.7% | 4.2% | 4.8% | met |
-| start-up | <= 200 us | not settled in 80 us | not settled | 11.1 us | not settled | not settled | open |
-| rail rejection (100 mV ripple) | <= 3% | 0.19% | 0.27% | 0.00% | 0.02% | 0.13% | met |
+| linearity (INL) | <= 8% | 5.2% | 4.1% | 4.7% | 4.1% | 4.6% | met |
+| start-up | <= 200 us | not settled in 80 us | not settled | 9.2 us | not settled | not settled | open |
+| rail rejection (100 mV ripple) | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | met |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| power, enabled | <= 1 uW | 0.286 uW | | | | | met |
+| power, enabled | <= 1 uW | 0.287 uW | | | | | met |
 | power, disabled (own row) | <= 10 nW | 9.0 nW | | | | | met |
-| model against transistors | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.7% | met |
+| model against transistors | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.6% | met |
 | model INL, seven inputs (own row) | <= 8% | 4.1% | 4.3% | 3.3% | 3.0% | 7.1% | met |
+| level shifter alone, edge errors (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | trigger V_M- above VSS | >= 104 mV | 160 mV | 54 mV | 242 mV | 72 mV | 236 mV | open |
 | trigger V_M+ below VDDL | >= 104 mV | 87 mV | 58 mV | 75 mV | 106 mV | 44 mV | open |
 | NDBB hold of the timing current, 27 C | +/-5% | 0.0% | ss: +1.9% | ff: -0.2% | +2.0% | -3.4% | met |
 | NDBB settling (drawn cell) | <= 50 us | 256 us | 1335 us | 6 us | 20 us | 1244 us | open |
-| PDBB settling (drawn cell) | <= 50 us | | no value (drifting) | | | | open at ss_cold |
-| core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 29.9% | 14.4% | 12.6% | 13.5% | printed |
+| PDBB settling (drawn cell) | <= 50 us | 177 us | no value (drifting) | 0.2 us | 4437 us | 0.2 us | open |
+| core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | printed |
 | mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 47% | | | | | printed |
 
-Two rows came after that run, each from `signoff sim signoff/gridos.toml BENCH --corner C` on
-2026-12-24 with the extracted core: the level shifter alone (ls_edges, the sum of ls_edge's
-edge errors over its 25% and 10% clocks with and without ripple, overlapping inputs and a 50%
-clock) gives 0 at every corner since its mirror was widened (it lost 10 edges at sf in the
-59 ns pulse with ripple before; doc/design-notes.md, Level shifter), and the counter's clock-domain crossings
-(counter_cdc, its synthesised netlist checked by tb/cdc_check.py) give 3 crossings, all
-synchronised.
+The counter's clock-domain crossings (counter_cdc, its synthesised netlist checked by
+tb/cdc_check.py) give 3 crossings, all synchronised. The level shifter's own row (ls_edges, the
+sum of ls_edge's edge errors over its 25% and 10% clocks with and without ripple, overlapping
+inputs and a 50% clock) is met at every corner since its mirror was widened to 1:6; before, it
+lost 10 edges at sf in the 59 ns pulse with ripple (doc/design-notes.md, Level shifter).
 
 The gated counter (rtl/gridos_counter.sv, same run): its self-checking bench driven by the
 model's frequencies gives 0 failed checks, the reset test 0 unknown outputs, and the stock

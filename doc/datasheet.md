@@ -54,31 +54,33 @@ resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, 0.36 V, low), sf and f
 
 ## Results at every corner
 
-**extracted**: the clean-clone `.ci/run` of commit 236153f on 2026-12-24 (the ring and both
+**extracted**: the clean-clone `.ci/run` of commit d159be6 on 2026-12-24 (the ring and both
 generators from their drawn layout, the other blocks from their schematics). **model**: `make
-model` on the same circuit. Limits are the specification's; the project's own rows are marked.
+model` on the circuit of commit 236153f, whose core, follower and varactors are unchanged since
+(only the level shifter's mirror changed, which the model's block benches do not include). Limits are the specification's; the project's own rows are marked.
 
 | figure | limit | tt | ss_cold | ff_hot | sf | fs | tag |
 |---|---|---|---|---|---|---|---|
-| mid-scale frequency, own conditions | | 620 kHz | about 176 kHz, drifting | 1924 kHz | 338 kHz | 830 kHz | extracted |
-| mid-scale frequency, 27 C, nominal rails | | 620 kHz | ss: about 450 kHz, drifting | ff: 819 kHz | 338 kHz | 830 kHz | extracted |
+| mid-scale frequency, own conditions | | 620 kHz | 176 kHz, drifting | 1924 kHz | 338 kHz | 830 kHz | extracted |
+| mid-scale frequency, 27 C, nominal rails | | 620 kHz | ss: no value, drifting | ff: 819 kHz | 338 kHz | 830 kHz | extracted |
 | output swing at mid-scale | >= 90% | 100% | not judged (drifting) | 100% | 100% | 100% | extracted |
-| tuning span | >= 200 kHz | 126 kHz | 25 kHz | 390 kHz | 44 kHz | 138 kHz | extracted |
-| reversals / INL | 0 / <= 8% | 0 / 5.2% | 0 / 3.9% | 0 / 4.7% | 0 / 4.2% | 0 / 4.8% | extracted |
-| start-up to within 3% | <= 200 us | over 80 us | over 80 us | 11.1 us | over 80 us | over 80 us | extracted |
-| frequency shift under 100 mV ripple | <= 3% | 0.19% | 0.27% | 0.00% | 0.02% | 0.13% | extracted |
+| tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | extracted |
+| reversals / INL | 0 / <= 8% | 0 / 5.2% | 0 / 4.1% | 0 / 4.7% | 0 / 4.1% | 0 / 4.6% | extracted |
+| start-up to within 3% | <= 200 us | over 80 us | over 80 us | 9.2 us | over 80 us | over 80 us | extracted |
+| frequency shift under 100 mV ripple | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | extracted |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 29.9% | 14.4% | 12.6% | 13.5% | extracted |
-| power, enabled, input end that draws more | <= 1 uW | 0.286 uW | | | | | extracted |
+| frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | extracted |
+| power, enabled, input end that draws more | <= 1 uW | 0.287 uW | | | | | extracted |
 | power, disabled (project row) | <= 10 nW | 9.0 nW | | | | | extracted |
-| model against transistors, mid-scale | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.7% | model |
+| model against transistors, mid-scale | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.6% | model |
 | mismatch, sigma/mean of 20 fixed seeds (stretch) | <= 5% | 47% | | | | | extracted |
 
 "Over 80 us": the converter was not within 3% of a settled copy by the end of the start-up
 bench's 80 us; the body-bias generators settle in 0.26 ms at tt and up to 1.3 ms at ss_cold and
 fs (ndbb_dc, drawn NDBB, same run), so start-up there is expected to take about as long; it
-was not simulated past 80 us. At ss_cold the
-mid-scale figure still drifts by 0.10% a period when the bench stops at 96 us. Each open row,
+was not simulated past 80 us. The PDBB settles in 0.18 ms at tt and 4.4 ms at sf (pdbb_dc, drawn
+PDBB, same run). At ss_cold the mid-scale figure still drifts by more than 0.3% over its last ten
+periods when the bench stops. Each open row,
 with its best figure and the attempts made at it, is in signoff/pending and the design notes.
 
 **RTL**, same run: the counter's self-checking bench, driven by the model's frequencies at every
@@ -87,7 +89,7 @@ and equal to the FOUT edges inside the gate); the reset test gives 0 unknown out
 OpenROAD flow on sky130hd leaves 0 violations after detailed routing, with a worst setup slack of
 186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
 bench cannot see a synchroniser's depth, so the crossings are checked on the synthesised netlist
-(counter_cdc, `signoff sim signoff/gridos.toml counter_cdc` of 2026-12-24): three crossings, the
+(counter_cdc, same run): three crossings, the
 gate and the toggle through two-flop synchronisers and the count bus loaded under the
 synchronised toggle, none unsynchronised. Reset release and the start input are not covered by
 that check; reset_n should be released synchronously to both clocks by the integrating logic.
@@ -97,18 +99,19 @@ that check; reset_n should be released synchronously to both clocks by the integ
 Start-up is measured from EN's rising edge, the converter starting disabled (VCTRL precharged,
 wells at rest), at both input ends, period by period against a copy started at its operating
 point in the same deck; the bench ends 80 us after enable. It meets 200 us only at ff_hot
-(11.1 us); elsewhere the generators' settling sets it (above). The bench runs at a 10 ns step,
-which reads start-up late: with the step cut to 1 ns the same corner gives 6.5 us (`make stepcut
+(9.2 us); elsewhere the generators' settling sets it (above). The bench runs at a 10 ns step,
+which reads start-up late: on the circuit of commit a55ebef, with the earlier shifter mirror,
+ff_hot gave 11.1 us at that step and 6.5 us with the step cut to 1 ns (`make stepcut
 STEPCUT_CORNER=ff_hot`, 2026-12-24, extracted).
 
 Under 100 mV pp of 20 MHz square ripple with 1 ns edges on VDDH the mid-scale frequency moves by
-0.27% at most and the output gives one edge per ring period at every corner: the core runs on
+0.25% at most and the output gives one edge per ring period at every corner: the core runs on
 VDDL alone, and the level shifter's VDDH Schmitt buffer has about 0.9 V of hysteresis
 (ls_edge, schematic, design notes: Level shifter). Driven alone with harder inputs than the ring
 gives it (a 59 ns pulse under the same ripple, a 50% clock, overlapping inputs), the shifter
-gives no edge error at any corner (row ls_edges, `signoff sim` of 2026-12-24).
+gives no edge error at any corner (row ls_edges, same run).
 
-The converter draws 0.286 uW from both rails at tt with VIN at the input end that draws more,
+The converter draws 0.287 uW from both rails at tt with VIN at the input end that draws more,
 and 9.0 nW disabled (EN low: the timing NMOS gated off, VCTRL held at its precharge, both
 generators parked at their no-bias rails).
 

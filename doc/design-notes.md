@@ -723,6 +723,12 @@ ss_cold. Against attempt 3 it moved tuning span to 126 / 25 / 390 / 44 / 138 kHz
 ff_hot, sf, fs), met reversals and INL (3.9 to 5.2%) and both ripple rows at every corner, and
 left mid at 620 kHz at tt, 338 at sf and 830 at fs. The table is in README.md.
 
+The clean-clone `.ci/run` of commit d159be6 (2026-12-24, 1257 s, both configurations SIGNOFF
+OPEN), after the level shifter's mirror went to 1:6, the model's start-up file was mended and the
+rows ls_edges and counter_cdc were added, gives the same open rows with the same figures to
+within 1 kHz of span, and start-up at ff_hot at 9.2 us (11.1 before); ls_edges and counter_cdc
+are met. README.md and the datasheet now quote that run.
+
 After three attempts these rows stay open with their best figures in signoff/pending:
 process_spread_pct (-44% at sf; no figure at ss, where mid still drifts when it stops), tuning_span (its span
 follows the same edges), function at ss_cold (the PDBB settles in ms there), startup (the
