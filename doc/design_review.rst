@@ -89,9 +89,9 @@ simulated from its drawn layout.
      - Medium
      - Benches start from the operating point and end themselves once they have enough
        fresh edges (stop and resume), with a hard cap.
-     - .ci/run prints its wall time: 1257 s on a clean clone of commit d159be6 (8 cores).
-       mid at ss_cold stops on its edge count while its periods still drift (function row
-       pending).
+     - .ci/run prints its wall time: 1257 s on a clean clone of commit d159be6 (8 cores);
+       README.md gives each bench's longest run in it. mid at ss_cold stops on its edge count
+       while its periods still drift (function row pending).
    * - DR11
      - The trigger's falling trip follows the PMOS.
      - High
@@ -166,7 +166,9 @@ simulated from its drawn layout.
      - Benches end themselves after enough fresh edges, with a hard cap.
      - .ci/run wall time. Open: tuning takes 11.5 minutes at ss_cold and sixteen bench runs
        take over 3 minutes in the clean-clone run of d159be6, which took 1257 s in all
-       (signoff/pending, bench_time).
+       (signoff/pending, bench_time). The benches judged through the shifter were rerun with
+       the step cut tenfold (`make stepcut`): mid and ripple at tt hold, start-up at ff_hot
+       reads 6.5 instead of 11.1 us (signoff/pending, step_cut_check).
    * - Case 1
      - The disabled follower shorts VDDH to VSS through its source.
      - High

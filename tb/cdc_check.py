@@ -1,13 +1,4 @@
-"""Clock-domain crossings of a Yosys JSON netlist: prints crossings, synchronised and unsynchronised.
-
-A flip-flop whose data or enable cone reaches a flip-flop of another clock crosses. One crossing
-bit into a register must enter a first stage straight from the source flop, and that stage must
-feed one flop of its own clock and nothing else. A register with more crossing bits is a bus: it
-may only be loaded under an enable built from synchronised flags (second stages) of its own clock.
-Asynchronous resets and primary inputs are not followed.
-
-    python3 tb/cdc_check.py NETLIST.json [--top MODULE]
-"""
+"""Clock-domain crossings of a Yosys JSON netlist (python3 tb/cdc_check.py NETLIST.json [--top MODULE])."""
 import argparse
 import json
 import re
@@ -193,6 +184,13 @@ def span(bits, name):
 
 
 def check(module):
+    """Crossings, each judged synchronised or not.
+
+    One crossing bit into a register must enter a first stage straight from the source flop, and
+    that stage must feed one flop of its own clock and nothing else. A register with more crossing
+    bits is a bus: it may only be loaded under an enable built from synchronised flags (second
+    stages) of its own clock. Asynchronous resets and primary inputs are not followed.
+    """
     flops, fanin, loads = parse(module)
     if not flops:
         raise NetlistError("the netlist has no flip-flops")

@@ -38,8 +38,10 @@ charge is set by NMOS devices that the NDBB holds across corners.
 Every figure below is from the clean-clone `.ci/run` of commit d159be6 on 2026-12-24 (1257 s on
 8 cores), which runs `signoff run` on signoff/core.toml and signoff/gridos.toml: **extracted**
 means the ring and both generators simulated from their drawn layout and the other blocks from
-their schematics; the model's figures are from `make model` on the circuit of commit 236153f,
-whose core is unchanged since. Both configurations end in SIGNOFF OPEN: everything that fails is
+their schematics; the model's records (`make model`) are from the circuit of commit 236153f,
+whose core, follower and varactors are unchanged since (only the level shifter's mirror changed,
+which the model's block benches do not include); the agreement and model INL rows are from the
+run itself. Both configurations end in SIGNOFF OPEN: everything that fails is
 listed, with its reason, in signoff/pending. "no value" means that the bench ran but its output
 could not be judged.
 
@@ -66,6 +68,12 @@ could not be judged.
 | PDBB settling (drawn cell) | <= 50 us | 177 us | no value (drifting) | 0.2 us | 4437 us | 0.2 us | open |
 | core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | printed |
 | mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 47% | | | | | printed |
+
+Bench run times in the same run, the longest corner of each (minutes, 8 cores shared by every
+run): tuning 11.5 (ss_cold), ripple 8.7 (ss_cold), startup 7.5 (ff_hot), ls_edge 4.3 (ss_cold),
+power 3.7, railstep 3.3 (ss_cold), counter_flow 1.8, model 1.6 (ss_cold), mid 1.4 (ss_cold), and
+st_dc, ndbb_dc, pdbb_dc and the other counter benches under 0.2. The plan's 3 minutes a bench is
+not met (signoff/pending, bench_time).
 
 The counter's clock-domain crossings (counter_cdc, its synthesised netlist checked by
 tb/cdc_check.py) give 3 crossings, all synchronised. The level shifter's own row (ls_edges, the

@@ -470,8 +470,8 @@ Failures met when the blocks were put together, oldest first.
 
    The left column is the clean-clone run of commit a55ebef. mid's frequency moved by 0.01% and
    no edge was added or lost. startup's figure moved by 4.6 us, although its verdict did not: a
-   10 ns step quantises each FOUT edge to about 1% of an ff_hot period, which is a third of the
-   3% band that start-up is judged by, so the bench reads late. At 1 ns the run took about 48
+   10 ns step is about 2% of an ff_hot period (0.52 us), two thirds of the 3% band that start-up
+   is judged by, so its edges are placed too coarsely for that band and the bench reads late. At 1 ns the run took about 48
    minutes at ff_hot alone (6.4 at 10 ns), which CI cannot carry, so startup keeps its 10 ns
    step and this shift stays listed in signoff/pending (step_cut_check).
 
