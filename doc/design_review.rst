@@ -183,3 +183,10 @@ simulated from its drawn layout.
      - ring_load and the model bench. The third sizing of the ring was chosen from the terms
        (PMOS share 17.6 to 13.1% at tt); the PMOS share is still above the 3 to 4% that the
        spread needs (doc/design-notes.md, Ring).
+   * - Case 3
+     - Start-up at four corners documented as "over 80 us"; tt's temperature slope taken to 0
+       and 70 C.
+     - Medium
+     - Written as measured: start-up fails there, so does the first reading; temperature held
+       to 17 to 37 C.
+     - Documents only; startup stays pending.

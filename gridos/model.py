@@ -405,7 +405,6 @@ def record():
 # ---- Dose-error budget and tables (make model) ----
 
 FULL_SCALE_GY = 25.0       # 0 to 0.9 V of sensor output over the dose range
-TEMPERATURE_RANGE = (0.0, 70.0)
 PROCESS_CORNERS = ["ss", "ff", "sf", "fs"]
 
 
@@ -446,11 +445,11 @@ def budget(records):
     process = {}
     for name, corner in (("ss", "ss_cold"), ("ff", "ff_hot"), ("sf", "sf"), ("fs", "fs")):
         process[name] = (curve_figures(pick(records, corner))["fmid"] - typical["fmid"]) / per_gy
-    slope = (tt["temp_plus_10"] - tt["temp_minus_10"]) / 20.0
-    reach = max(tt["temp"] - TEMPERATURE_RANGE[0], TEMPERATURE_RANGE[1] - tt["temp"])
+    # temperature over the +/-10 C that the records measure; the slope does not hold out to 0 and 70 C
+    temperature = max(abs(tt["temp_plus_10"] - typical["fmid"]), abs(tt["temp_minus_10"] - typical["fmid"]))
     terms = {
         "process": worst(process)[1],
-        "temperature": slope * reach / per_gy,
+        "temperature": temperature / per_gy,
         "rail": max(abs(tt["vcore_plus_10mv"] - typical["fmid"]), abs(tt["vcore_minus_10mv"] - typical["fmid"])) / per_gy,
         "mismatch": float(np.std(tt["mismatch"], ddof=1)) / per_gy if len(tt.get("mismatch", [])) > 1 else float("nan"),
         "nonlinearity": typical["inl_pct"] / 100 * FULL_SCALE_GY,

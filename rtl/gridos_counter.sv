@@ -1,11 +1,11 @@
 // Gated counter: turns the converter's output frequency into the dose code.
-// On start it raises EN, waits out the converter's start-up, then opens a gate of a fixed number
+// On start it raises EN, waits a fixed warm-up for the converter, then opens a gate of a fixed number
 // of reference cycles that a two-flop synchroniser carries into the FOUT domain, where FOUT's
 // rising edges are counted. When the gate has closed there, the FOUT domain toggles a flag; only
 // once the reference domain has synchronised the toggle does it sample the frozen count as code,
 // raise valid (held until the next start) and drop EN.
 module gridos_counter #(
-    parameter int WARMUP_CYCLES = 7,    // 213.6 us at 32.768 kHz, past the 200 us start-up
+    parameter int WARMUP_CYCLES = 7,    // 213.6 us at 32.768 kHz, past the 200 us start-up limit
     parameter int GATE_CYCLES = 256,    // 7.8125 ms: 128 Hz a count
     parameter int CODE_WIDTH = 16       // 39063 counts at 5 MHz
 ) (

@@ -53,7 +53,7 @@ could not be judged.
 | tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | open |
 | reversals | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | linearity (INL) | <= 8% | 5.2% | 4.1% | 4.7% | 4.1% | 4.6% | met |
-| start-up | <= 200 us | not settled in 80 us | not settled | 9.2 us | not settled | not settled | open |
+| start-up | <= 200 us | fails | fails | 9.2 us | fails | fails | open: fails at four corners |
 | rail rejection (100 mV ripple) | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | met |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | power, enabled | <= 1 uW | 0.287 uW | | | | | met |

@@ -33,10 +33,12 @@ The counter (rtl/gridos_counter.sv) drives EN and reads FOUT:
 | code[15:0] | output | FOUT rising edges over the gate |
 | valid | output | high from the hand-back until the next start |
 
-One reading raises EN, waits 7 reference cycles (213.6 us) for the converter to start, counts
-FOUT's rising edges over a gate of 256 reference cycles (7.8125 ms, so one count is 128 Hz)
-synchronised into the FOUT domain, hands the count back by a toggle, and only then drops EN.
-A reading takes 8.13 ms.
+One reading raises EN, waits 7 reference cycles (213.6 us), counts FOUT's rising edges over a
+gate of 256 reference cycles (7.8125 ms, so one count is 128 Hz) synchronised into the FOUT
+domain, hands the count back by a toggle, and only then drops EN. A reading takes 8.13 ms. The
+213.6 us wait covers the converter's start-up at ff_hot only. At tt, ss_cold, sf and fs the
+converter is still settling when the gate opens (start-up fails there, below), so the first
+reading after EN fails at those corners.
 
 ## Operating conditions
 
@@ -66,7 +68,7 @@ model` on the circuit of commit 236153f, whose core, follower and varactors are 
 | output swing at mid-scale | >= 90% | 100% | not judged (drifting) | 100% | 100% | 100% | extracted |
 | tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | extracted |
 | reversals / INL | 0 / <= 8% | 0 / 5.2% | 0 / 4.1% | 0 / 4.7% | 0 / 4.1% | 0 / 4.6% | extracted |
-| start-up to within 3% | <= 200 us | over 80 us | over 80 us | 9.2 us | over 80 us | over 80 us | extracted |
+| start-up to within 3% | <= 200 us | fails | fails | 9.2 us | fails | fails | extracted |
 | frequency shift under 100 mV ripple | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | extracted |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | extracted |
@@ -75,17 +77,20 @@ model` on the circuit of commit 236153f, whose core, follower and varactors are 
 | model against transistors, mid-scale | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.6% | model |
 | mismatch, sigma/mean of 20 fixed seeds (stretch) | <= 5% | 47% | | | | | extracted |
 
-"Over 80 us": the converter was not within 3% of a settled copy by the end of the start-up
-bench's 80 us; the body-bias generators settle in 0.26 ms at tt and up to 1.3 ms at ss_cold and
-fs (ndbb_dc, drawn NDBB, same run), so start-up there is expected to take about as long; it
-was not simulated past 80 us. The PDBB settles in 0.18 ms at tt and 4.4 ms at sf (pdbb_dc, drawn
-PDBB, same run). At ss_cold the mid-scale figure still drifts by more than 0.3% over its last ten
-periods when the bench stops. Each open row,
-with its best figure and the attempts made at it, is in signoff/pending and the design notes.
+Start-up fails the 200 us limit at tt, ss_cold, sf and fs. The start-up bench ends 80 us after
+enable, when the converter is not yet within 3% of its settled copy at those corners, and at
+each of them a body-bias generator is still settling past 200 us: the NDBB takes 0.26 ms at tt
+and 1.3 ms at ss_cold and fs (ndbb_dc, drawn NDBB, same run), and the PDBB 0.18 ms at tt and
+4.4 ms at sf and has no settled value within 6 ms at ss_cold (pdbb_dc, drawn PDBB, same run).
+The project has no start-up figure for those four corners, and the generators' times are not a
+bound on it. At ss_cold the mid-scale figure still drifts by more than 0.3% over its last ten
+periods when the bench stops. Each open row, with its best figure and the attempts made at it,
+is in signoff/pending and the design notes.
 
 **RTL**, same run: the counter's self-checking bench, driven by the model's frequencies at every
-corner and both input ends, gives 0 failed checks (the code within one count of f times the gate,
-and equal to the FOUT edges inside the gate); the reset test gives 0 unknown outputs; the stock
+corner and both input ends, gives 0 failed checks (the code within one count of f times the gate for a
+settled converter, which is what the bench feeds it once the gate opens, and equal to the FOUT
+edges inside the gate); the reset test gives 0 unknown outputs; the stock
 OpenROAD flow on sky130hd leaves 0 violations after detailed routing, with a worst setup slack of
 186.8 ns and a worst hold slack of 0.156 ns at the slow and fast corners with a 5% derate. The
 bench cannot see a synchroniser's depth, so the crossings are checked on the synthesised netlist
@@ -99,7 +104,7 @@ that check; reset_n should be released synchronously to both clocks by the integ
 Start-up is measured from EN's rising edge, the converter starting disabled (VCTRL precharged,
 wells at rest), at both input ends, period by period against a copy started at its operating
 point in the same deck; the bench ends 80 us after enable. It meets 200 us only at ff_hot
-(9.2 us); elsewhere the generators' settling sets it (above). The bench runs at a 10 ns step,
+(9.2 us) and fails at tt, ss_cold, sf and fs (above). The bench runs at a 10 ns step,
 which reads start-up late: on the circuit of commit a55ebef, with the earlier shifter mirror,
 ff_hot gave 11.1 us at that step and 6.5 us with the step cut to 1 ns (`make stepcut
 STEPCUT_CORNER=ff_hot`, 2026-12-24, extracted).
@@ -137,8 +142,9 @@ doc/model-records.md, written by that command):
 | ff | 27 | 350 | 933 / 839 / 758 | 175 | 5.5% | 7.9 |
 
 Sensitivities at tt (**model**, same run): 10 C cooler 625 kHz and 10 C warmer 642 kHz at
-mid-scale (+0.14%/C), VDDL 10 mV low 554 kHz and 10 mV high 675 kHz (about 0.95%/mV), and a
-mismatch sigma of 38% of the samples' mean over eight fixed seeds (401 to 1310 kHz).
+mid-scale (+0.14%/C, which holds near 27 C and is not to be extended to 0 and 70 C), VDDL 10 mV
+low 554 kHz and 10 mV high 675 kHz (about 0.95%/mV), and a mismatch sigma of 38% of the samples'
+mean over eight fixed seeds (401 to 1310 kHz).
 
 The frequency falls as the input rises: the follower lifts VCTRL, and the inversion-mode
 varactors take more charge from OUTA over the trigger's window.
@@ -163,15 +169,17 @@ error it makes at mid-scale, converted with tt's slope:
 | cause | how | error (Gy) |
 |---|---|---|
 | process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -71.5 |
-| temperature | tt's slope over +/-10 C, taken to 0 and 70 C | +8.8 |
+| temperature | tt at 17 and 37 C against 27 C, the larger (625 against 639 kHz) | +3.2 |
 | rail | VDDL +/-10 mV at tt | +19.7 |
 | mismatch | sigma over eight fixed seeds at tt | +69.8 |
 | nonlinearity | tt's INL over full scale | +1.1 |
 | jitter | one period's jitter as a share of the charge phase | +1.2 |
-| root sum of squares | | 102.3 |
+| root sum of squares | | 101.9 |
 
-By process corner: ss -44.7 Gy, ff +46.1 Gy, sf -71.5 Gy, fs +37.2 Gy. Before calibration the
-converter's reading is thus off by several times its own full scale: process and mismatch each
+The root sum of squares covers temperature over 17 to 37 C only. Over the whole 0 to 70 C the
+temperature error is larger and is not stated here, because the model's records measure tt only
+10 C either side of 27 C. By process corner: ss -44.7 Gy, ff +46.1 Gy, sf -71.5 Gy, fs +37.2 Gy.
+Before calibration the converter's reading is thus off by several times its own full scale: process and mismatch each
 move f_mid by more than the whole span. The span is 17% of f_mid at tt, short of the
 specification's 200 kHz, and the body bias holds the NMOS timing current within 3.4% of tt
 (ndbb_hold) but leaves the PMOS edges to spread (process_spread_pct in signoff/pending). A
