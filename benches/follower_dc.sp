@@ -21,6 +21,8 @@ let vc = v(vctrl)
 let ib = -i(vvddh)
 let iin = abs(i(vsrc))
 let vsd = v(vddh) - v(vctrl)
+let itail = @m.xdut.xmo1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmo2.msky130_fd_pr__pfet_01v8[id]
+let vsgref = v(vddh) - v(xdut.pg)
 
 * op3: disabled, input at 0.9 V
 alter ven dc = 0
@@ -40,11 +42,15 @@ alter ven pulse = [ 0 $&vh 1u 1n 1n 1 2 ]
 tran 20n 61u
 let vt = op1.vc + 1e-3
 meas tran tset0 when v(vctrl)=$&vt fall=1
+* PG is held at VSS while disabled and rises to its running level at EN
+let vpgt = op1.vddh - 1.1*op2.vsgref
+meas tran tref0 when v(xdut.pg)=$&vpgt rise=1
 meas tran vmin0 min v(vctrl) from=1u to=61u
 meas tran vend0 find v(vctrl) at=61u
 set tset0 = "$&tset0"
 set vmin0 = "$&vmin0"
 set vend0 = "$&vend0"
+set tref0 = "$&tref0"
 alter vsrc dc = 0.9
 tran 20n 61u
 let vt = op2.vc + 1e-3
@@ -72,6 +78,9 @@ let i_off_0_na = 1e9*op4.ioff
 let i_off_0p9_na = 1e9*op3.ioff
 let vctrl_off_v = min(op3.vc, op4.vc)
 let settle_us = 1e6*(max($tset0, $tset9) - 1e-6)
+let i_tail_na = 1e9*abs(op2.itail)
+let ref_vsg_mv = 1000*op2.vsgref
+let ref_start_us = 1e6*($tref0 - 1e-6)
 let undershoot_mv = 1000*max(op1.vc - $vmin0, op2.vc - $vmin9)
 let settle_err_mv = 1000*max(abs($vend0 - op1.vc), abs($vend9 - op2.vc))
 
@@ -81,6 +90,9 @@ end
 if i_bias_na <= 0
   echo "Error: no bias current"
 end
+if ref_vsg_mv < 500
+  echo "Error: the tail bias has not started"
+end
 
 echo "vctrl_0_v = $&vctrl_0_v"
 echo "vctrl_0p9_v = $&vctrl_0p9_v"
@@ -88,6 +100,9 @@ echo "span_mv = $&span_mv"
 echo "bias_vsd_mv = $&bias_vsd_mv"
 echo "i_bias_na = $&i_bias_na"
 echo "i_bias_0_na = $&i_bias_0_na"
+echo "i_tail_na = $&i_tail_na"
+echo "ref_vsg_mv = $&ref_vsg_mv"
+echo "ref_start_us = $&ref_start_us"
 echo "iin_na = $&iin_na"
 echo "loading_pct = $&loading_pct"
 echo "power_nw = $&power_nw"
