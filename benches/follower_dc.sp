@@ -23,6 +23,7 @@ let iin = abs(i(vsrc))
 let vsd = v(vddh) - v(vctrl)
 let itail = @m.xdut.xmo1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmo2.msky130_fd_pr__pfet_01v8[id]
 let vsgref = v(vddh) - v(xdut.pg)
+let istart = @m.xdut.xnk2.msky130_fd_pr__nfet_01v8[id]
 
 * op3: disabled, input at 0.9 V
 alter ven dc = 0
@@ -81,6 +82,7 @@ let settle_us = 1e6*(max($tset0, $tset9) - 1e-6)
 let i_tail_na = 1e9*abs(op2.itail)
 let ref_vsg_mv = 1000*op2.vsgref
 let ref_start_us = 1e6*($tref0 - 1e-6)
+let i_start_pa = 1e12*abs(op2.istart)
 let undershoot_mv = 1000*max(op1.vc - $vmin0, op2.vc - $vmin9)
 let settle_err_mv = 1000*max(abs($vend0 - op1.vc), abs($vend9 - op2.vc))
 
@@ -103,6 +105,7 @@ echo "i_bias_0_na = $&i_bias_0_na"
 echo "i_tail_na = $&i_tail_na"
 echo "ref_vsg_mv = $&ref_vsg_mv"
 echo "ref_start_us = $&ref_start_us"
+echo "i_start_pa = $&i_start_pa"
 echo "iin_na = $&iin_na"
 echo "loading_pct = $&loading_pct"
 echo "power_nw = $&power_nw"

@@ -2,9 +2,10 @@
 .subckt gridos_follower VDDH VSS VIN EN VCTRL
 
 * input divider
-* 22 equal high_po units of ~203 kOhm (4.5 MOhm) load the 100 kOhm sensor by a fixed 2.2%,
-* 2.4% at low resistance. The tap 10 units above VSS gives a gain of 0.445 from the sensor, which
-* puts 0..0.9 V on about 0.36 V of the varactor onset (VCTRL about 0.92 to 1.32 V at tt).
+* 21 equal high_po units of ~203 kOhm (4.3 MOhm) load the 100 kOhm sensor by a fixed 2.3%,
+* 2.6% at low resistance. The tap 9 units above VSS gives a gain of 0.419 from the sensor, which
+* puts 0..0.9 V on 0.38 V of the varactor onset. One unit fewer than 10 of 22 keeps both ends of
+* the window off the onset's flat parts, at 0 C and at fs.
 XR1 VIN RD1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -25,13 +26,12 @@ XR17 RD15 RD16 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR18 RD16 RD17 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR19 RD17 RD18 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XR20 RD18 RD19 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR21 RD19 RD20 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR22 RD20 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR21 RD19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 
-* source follower at the varactors' L, so its threshold tracks theirs. W = 1.5 on the 26 nA
-* tail puts VCTRL at about 0.91 to 1.31 V at tt, clear of the onset's saturating top at 0 C
-* and of its flat foot at fs. Body on VCTRL, in the varactor well.
-XMF1 SW GATE VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=1.5 l=2 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* source follower near the varactors' L, so its threshold tracks theirs. W = 1.5, L = 3 on the
+* 26 nA tail puts VCTRL at 0.94 to 1.31 V at tt; L = 2 sat 24 mV lower, where the window's foot
+* went flat at fs. Body on VCTRL, in the varactor well.
+XMF1 SW GATE VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=1.5 l=3 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * enable switch in the drain path, long L for low off leakage
 XMS SW EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
@@ -88,7 +88,7 @@ XMP VCTRL EN VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1
 
 * decap, 2 x 30 x 25 um (~3.2 pF): <= 2 mV pp with the antiphase pair, <= 10 mV if one side is
 * left uncancelled. Not larger, because the tail from the precharge must reach 1 mV in < 50 us
-* (38 us at ss, 70 C).
+* (39 us at ss, 70 C).
 XC1 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 .ends gridos_follower
