@@ -33,9 +33,9 @@ simulated from its drawn layout.
    * - DR2
      - The VCTRL window does not fit both the varactor's C-V and the follower's headroom.
      - High
-     - Divider tap at 10 of 22 units (gain 0.445), one follower device at the varactors' L.
-     - follower_dc at every corner. Closed on the schematic: VCTRL 0.92 to 1.32 V at tt, 0.96
-       to 1.34 V with 277 mV of bias headroom at ss_cold.
+     - Divider tap at 9 of 21 units (gain 0.419), one follower device near the varactors' L.
+     - follower_dc at every corner. Closed on the schematic: VCTRL 0.94 to 1.31 V at tt, 0.99
+       to 1.37 V with 254 mV of tail headroom at ss_cold.
    * - DR3
      - Tuning ratio against linearity.
      - Medium
@@ -190,3 +190,8 @@ simulated from its drawn layout.
      - Written as measured: start-up fails there, so does the first reading; temperature held
        to 17 to 37 C.
      - Documents only; startup stays pending.
+   * - Case 4
+     - INL 10.3% at ff, 0 C, VDDH 1.98 V: the follower's strong-inversion tail followed VDDH.
+     - High
+     - Beta-multiplier tail; narrower window placed between 0 C and fs.
+     - Row linearity_ff_cold, 7.5%. fs, 70 C, 1.62 V: 10.7% (pending).

@@ -25,7 +25,7 @@ charge is set by NMOS devices that the NDBB holds across corners.
 | block | file | job |
 |---|---|---|
 | gridos_enbuf | cells/gridos_enbuf.spice | EN pin to the core-rail enables ENL and ENLB |
-| gridos_follower | cells/gridos_follower.spice | input divider and PMOS source follower onto VCTRL, precharge, MIM decap |
+| gridos_follower | cells/gridos_follower.spice | input divider and PMOS source follower onto VCTRL, its tail from a beta multiplier that does not follow VDDH, precharge, MIM decap |
 | gridos_varactor | cells/gridos_varactor.spice | two inversion-mode pfet_01v8 varactors |
 | gridos_ring (drawn) | cells/gridos_ring.spice | Schmitt-trigger ring with a current-starved timing stage |
 | gridos_ndbb, gridos_pdbb (drawn) | cells/gridos_ndbb.spice, cells/gridos_pdbb.spice | body-bias generators |
@@ -139,7 +139,8 @@ on a copy whose time step is cut tenfold (build/stepcut).
 inputs, at +/-10 C and +/-10 mV of VDDL, over eight mismatch seeds at tt and with a .noise
 estimate of the period jitter, through signoff/model/record.toml; it writes its records to
 build/model, its tables and the dose-error budget to doc/model-records.md, and the counter
-bench's stimulus tb/model_frequencies.txt (about 25 minutes on one core). `make plots` then
+bench's stimulus tb/model_frequencies.txt. Its seven records run side by side, one folder each
+under build/model-runs; the run of 2026-12-25 took 24 minutes on 8 cores, most of it tt's record. `make plots` then
 draws doc/plots/f_vs_input.png and doc/plots/dose_budget.png from those records and the last
 signoff run's tuning records.
 

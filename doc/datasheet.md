@@ -128,23 +128,23 @@ Lines: the model at each corner's own temperature and rails, 91 inputs; dots: th
 with the extracted core, eleven inputs (clean-clone run above). Drawn by `make plots`
 (gridos/plots.py) from the model's records of `make model` and that run's tuning records.
 
-**model**, `make model` of 2026-12-24 on the circuit of commit 236153f (its tables are in
+**model**, `make model` of 2026-12-25 on the circuit of commit a79ce6f (its tables are in
 doc/model-records.md, written by that command):
 
 | corner | temp (C) | VDDL (mV) | f at 0 / 0.45 / 0.9 V (kHz) | span (kHz) | INL | jitter, one period (ns rms, estimate) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 350 | 696 / 639 / 588 | 108 | 4.3% | 8.6 |
-| ss_cold | 0 | 340 | 181 / 171 / 160 | 21 | 4.7% | 9.3 |
-| ff_hot | 70 | 360 | 2134 / 1956 / 1789 | 345 | 3.6% | 1.1 |
-| sf | 27 | 350 | 350 / 331 / 312 | 38 | 3.2% | 7.8 |
-| fs | 27 | 350 | 849 / 800 / 742 | 107 | 7.3% | 3.0 |
-| ss | 27 | 350 | 476 / 446 / 416 | 60 | 3.5% | 6.5 |
-| ff | 27 | 350 | 933 / 839 / 758 | 175 | 5.5% | 7.9 |
+| tt | 27 | 350 | 694 / 638 / 585 | 109 | 3.8% | 8.6 |
+| ss_cold | 0 | 340 | 179 / 169 / 159 | 20 | 3.3% | 9.4 |
+| ff_hot | 70 | 360 | 2123 / 1959 / 1800 | 322 | 2.8% | 1.0 |
+| sf | 27 | 350 | 347 / 328 / 311 | 36 | 3.5% | 7.8 |
+| fs | 27 | 350 | 851 / 802 / 742 | 110 | 7.4% | 3.0 |
+| ss | 27 | 350 | 475 / 445 / 415 | 59 | 3.1% | 6.5 |
+| ff | 27 | 350 | 923 / 837 / 763 | 161 | 5.4% | 8.1 |
 
-Sensitivities at tt (**model**, same run): 10 C cooler 625 kHz and 10 C warmer 642 kHz at
-mid-scale (+0.14%/C, which holds near 27 C and is not to be extended to 0 and 70 C), VDDL 10 mV
-low 554 kHz and 10 mV high 675 kHz (about 0.95%/mV), and a mismatch sigma of 38% of the samples'
-mean over eight fixed seeds (401 to 1310 kHz).
+Sensitivities at tt (**model**, same run): 10 C cooler 625 kHz and 10 C warmer 639 kHz against
+638 kHz at mid-scale (+0.11%/C from end to end, which holds near 27 C and is not to be extended
+to 0 and 70 C), VDDL 10 mV low 553 kHz and 10 mV high 672 kHz (about 0.93%/mV), and a mismatch
+sigma of 37% of the samples' mean over eight fixed seeds (415 to 1198 kHz).
 
 The frequency falls as the input rises: the follower lifts VCTRL, and the inversion-mode
 varactors take more charge from OUTA over the trigger's window.
@@ -154,7 +154,7 @@ varactors take more charge from OUTA over the trigger's window.
 The period-jitter figure is an **estimate**: ngspice has no periodic noise analysis, so the model
 takes the timing stage's output current noise from .noise with OUTA held at VSS (the start of the
 ramp), integrates it over one charge phase from 1 kHz, and divides by the timing current. It reads
-1.1 to 9.3 ns rms a period (table above), 0.55% of the period at tt. A reading counts
+1.0 to 9.4 ns rms a period (table above), 0.55% of the period at tt. A reading counts
 about 5000 periods at tt, so the counted frequency's share of it is far smaller; the dose budget
 below carries the one-period figure as an upper bound.
 
@@ -162,25 +162,25 @@ below carries the one-period figure as an upper bound.
 
 ![Dose-error budget](plots/dose_budget.png)
 
-**model**, `make model` of 2026-12-24 (commit 236153f): full scale is 0 to 0.9 V of sensor
-output, taken as 25 Gy, so tt's span of 108 kHz gives 4.32 kHz/Gy. Each cause is the frequency
+**model**, `make model` of 2026-12-25 (commit a79ce6f): full scale is 0 to 0.9 V of sensor
+output, taken as 25 Gy, so tt's span of 109 kHz gives 4.35 kHz/Gy. Each cause is the frequency
 error it makes at mid-scale, converted with tt's slope:
 
 | cause | how | error (Gy) |
 |---|---|---|
-| process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -71.5 |
-| temperature | tt at 17 and 37 C against 27 C, the larger (625 against 639 kHz) | +3.2 |
-| rail | VDDL +/-10 mV at tt | +19.7 |
-| mismatch | sigma over eight fixed seeds at tt | +69.8 |
-| nonlinearity | tt's INL over full scale | +1.1 |
+| process | worst of ss, ff, sf, fs at 27 C against tt (sf) | -71.1 |
+| temperature | tt at 17 and 37 C against 27 C, the larger (625 against 638 kHz) | +2.8 |
+| rail | VDDL +/-10 mV at tt | +19.4 |
+| mismatch | sigma over eight fixed seeds at tt | +62.9 |
+| nonlinearity | tt's INL over full scale | +1.0 |
 | jitter | one period's jitter as a share of the charge phase | +1.2 |
-| root sum of squares | | 101.9 |
+| root sum of squares | | 96.9 |
 
 The root sum of squares covers temperature over 17 to 37 C only. Over the whole 0 to 70 C the
 temperature error is larger and is not stated here, because the model's records measure tt only
-10 C either side of 27 C. By process corner: ss -44.7 Gy, ff +46.1 Gy, sf -71.5 Gy, fs +37.2 Gy.
-Before calibration the converter's reading is thus off by several times its own full scale: process and mismatch each
-move f_mid by more than the whole span. The span is 17% of f_mid at tt, short of the
+10 C either side of 27 C. By process corner: ss -44.2 Gy, ff +45.8 Gy, sf -71.1 Gy, fs +37.9 Gy.
+Before calibration the converter's reading is thus off by several times its own full scale:
+process and mismatch each move f_mid by more than the whole span. The span is 17% of f_mid at tt, short of the
 specification's 200 kHz, and the body bias holds the NMOS timing current within 3.4% of tt
 (ndbb_hold) but leaves the PMOS edges to spread (process_spread_pct in signoff/pending). A
 calibration at one known dose per die would take out the offset that process and mismatch
@@ -195,12 +195,12 @@ point. Neither calibration is part of this IP.
 | gridos_ring | 1925 | drawn (layout/core.py) |
 | gridos_ndbb | 1688 | drawn |
 | gridos_pdbb | 881 | drawn |
-| follower | about 3100 | estimate: 22 high_po units of 0.35 x 200 um (1540), two 30 x 25 um MIM decaps (1500), the bias chain and the follower |
+| follower | about 4500 | estimate: 40 high_po units of 0.35 x 200 um for the divider and the tail's reference (2800), two 30 x 25 um MIM decaps (1500), the tail's devices and the follower |
 | varactors | about 60 | estimate: two 8 x 2 um devices with their diffusion |
 | level shifter and enable buffer | about 150 | estimate from their device areas, twice for wiring |
 | counter | 2930 of cells, on an 8169 um2 die | routed by flow/run.sh in the clean-clone run above |
 
-The converter without the counter takes about 7800 um2 (drawn core and estimates), of which the
+The converter without the counter takes about 9200 um2 (drawn core and estimates), of which the
 drawn core is 4494 um2.
 
 ![The drawn core](plots/core.png)

@@ -168,33 +168,116 @@ so a slower ramp would report margins that the ring never sees.
 
 ## Follower and varactors
 
-The input divider (22 kit high_po units, about 4.5 MOhm) is tapped 10 units above VSS, a gain of
-0.445 from the sensor, so 0 to 0.9 V becomes about 0.38 V of VCTRL. It loads the 100 kOhm sensor
-by a fixed 2.2% (2.45% at low resistance), a gain term of 0.978. The follower is one pfet_01v8
-W = 4, L = 2 at the varactors' L, biased by a chain of twelve pfet_01v8 0.42/20 in strong
-inversion (39 to 44 nA at tt, 18 to 25 nA at ss_cold). An NMOS switch on EN in its drain leaves
-2 pA when disabled. The varactors are two pfet_01v8 W = 8, L = 2.
+The input divider (21 kit high_po units, about 4.3 MOhm) is tapped 9 units above VSS, a gain of
+0.419 from the sensor, so 0 to 0.9 V becomes 0.38 V of VCTRL. It loads the 100 kOhm sensor by a
+fixed 2.3% (2.6% at low resistance), a gain term of 0.977. The follower is one pfet_01v8
+W = 1.5, L = 3, near the varactors' L = 2. Its tail is a beta multiplier on VDDH: an nfet_01v8 pair
+1:4 in weak inversion over 18 high_po units (3.7 MOhm), a pfet_01v8 L = 8 mirror, and two copies
+of the branch current into VCTRL, so the tail is 2 n UT ln 4 / R and does not follow VDDH. A
+local inverter on EN switches the mirror's header and holds its gate node PG at VSS while
+disabled, so at EN the loop starts from full current. A stack of three long nfet_01v8 from PG
+to the pair's gate makes the enabled operating point unique (with no current, PG sits at VDDH
+and the stack conducts) and passes 0.2 to 3.3 pA when running. An NMOS switch on EN in the
+follower's drain and the header leave about 10 pA when disabled. The varactors are two
+pfet_01v8 W = 8, L = 2.
 
-follower_dc and varactor_cv, schematic, run of 2026-12-24:
+follower_dc, schematic, run of 2026-12-25 on the follower of commit a79ce6f (`signoff sim
+signoff/gridos.toml follower_dc --corner C --samples 0 -j 1`):
 
-| figure | tt | ss_cold |
-|---|---|---|
-| VCTRL at 0 / 0.9 V input (V) | 0.924 / 1.315 | 0.960 / 1.343 |
-| bias headroom at 0.9 V input (mV) | 485 | 277 |
-| follower power (nW) | 80 | 41 |
-| VCTRL within 1 mV after enable (us) | 19 | 39 |
-| timing charge at mid-scale, 0 to 0.28 V (fC) | 20.4 | not run |
-| predicted INL (% of span) | 9.0 | not run |
-| VCTRL ripple (mV pp), OUTB on / off | 14.5 / 6.5 | not run |
+| figure | tt | ss_cold | ff_hot | ff, 0 C, 1.98 V |
+|---|---|---|---|---|
+| VCTRL at 0 / 0.9 V input (V) | 0.937 / 1.314 | 0.989 / 1.366 | 0.861 / 1.237 | 0.980 / 1.355 |
+| tail (nA) | 25.9 | 21.1 | 33.5 | 27.7 |
+| tail headroom at 0.9 V input (mV) | 486 | 254 | 743 | 625 |
+| follower power (nW) | 93 | 69 | 133 | 110 |
+| reference started after EN (us) | 0.58 | 0.52 | 0.67 | 0.46 |
+| VCTRL within 1 mV after enable (us) | 31 | 37 | 24 | 23 |
+| start-up stack, running (pA) | 0.66 | 0.22 | 3.3 | 0.75 |
 
-The window was moved twice against the predicted INL (varactor_cv at tt): VCTRL 0.98 to 1.37 V
-gave 13.6%, 0.94 to 1.33 V 10.3%, 0.92 to 1.32 V 9.0%; each step down moves it off the
-saturating top of the onset. The ramp now starts at VSS, so the varactor's gate swings from
-about 1.3 V to 0.9 V below VCTRL, and the charge still bends over at the high end.
+At ss, 70 C VCTRL takes 39 us to come within 1 mV. The follower's power at tt is 93 nW against
+the project's budget of 90 nW for it: the tail's 18 units were chosen over 20 (84 nW) to
+balance the two ends of the linearity row below.
+
+### Linearity at 0 C with VDDH high
+
+The follower's tail used to be twelve pfet_01v8 0.42/20 in series with their gates on VSS, in
+strong inversion from VDDH. Its current followed (VDDH - Vth) squared: at ss, 0 C it rose from
+18 nA at 1.62 V to 52 nA at 1.98 V and VCTRL rose from 0.960 to 1.006 V (follower_dc). At fast
+transistors and 0 C, the coldest and highest place of the window, the top of the input range
+then reached the saturating top of the varactors' onset and the curve flattened there. The
+tuning bench, extracted core, circuit of commit 9327d54 (`signoff sim signoff/gridos.toml
+tuning --corner ff_hot --samples 0 -j 1 --at temp=0 --at vdd=1.98 --at vcore=V`):
+
+| case | INL |
+|---|---|
+| ff, 0 C, 1.98 V, VDDL 0.35 V | 10.3% |
+| ff, 0 C, 1.98 V, VDDL 0.36 V | 9.7% |
+| sf, 0 C, 1.98 V, VDDL 0.36 V | 7.6% |
+| ff, 70 C, 1.62 V, VDDL 0.34 V | 3.1% |
+| tt, 70 C, 1.62 V, VDDL 0.34 V | 3.0% |
+| fs, 70 C, 1.62 V, VDDL 0.34 V | 14.1% |
+
+The first case is kept as the row linearity_ff_cold. The fix replaces the tail with the beta
+multiplier above, whose current does not depend on VDDH (VCTRL moves by 2 mV between 1.62 and
+1.98 V at ss, 0 C), and then places the window between the cold corners, which want it lower,
+and fs, which wants it higher. Each trial below is the tuning bench with the extracted core
+on a copy of the tree whose follower has the sizes given (L = 2 and the 10-of-22 tap unless
+stated; a branch current of about 10 to 13 nA at tt, two copies into VCTRL unless stated):
+
+| follower, tail | ff, 0 C, 1.98 V (row) | fs | fs, 70 C, 1.62 V | others |
+|---|---|---|---|---|
+| W = 4, 24 units (19 nA) | 4.0% | | 17.9% | ff_hot 4.8% |
+| W = 1.5, 24 units (19 nA) | 5.4% | | 15.7% | tt, 70 C, 1.62 V 3.0% |
+| W = 1, 24 units, four copies (38 nA) | 8.4% | | 11.5% | |
+| W = 1.5, 20 units (23 nA) | 6.4% | 7.1% | | tt 3.6%, ss_cold 4.2%, ff_hot 2.6%, sf 3.7%; at 0 C and 1.98 V: tt 4.4%, fs 4.3%, ss 4.8% |
+| W = 1.5, 18 units (26 nA) | 6.8% | 6.6% | 14.0% | tt 4.0%, ff_hot 2.9%, sf 3.6%; ss, 0 C, 1.98 V 4.1% |
+| W = 1.5, L = 3, 18 units, tap 9 of 21, kept | 7.5% | 5.2% | 10.7% | tt 4.8%, ff_hot 3.9%, sf 4.4%, ss_cold 4.9% |
+
+Every case had 0 reversals. Below W = 1.5 the window barely moves with W (narrow-width effects
+cancel the W/L), so the tail or L sets it.
+
+The fifth trial went through the clean-clone `.ci/run` of commit 8f512ae and met every
+transistor row it touches, but the model's own linearity row (model_linearity, seven inputs)
+read 10.4% at fs against 8%, where it had read 7.1% before, and the planted varactor fault
+could no longer be judged. At fs the ring's reset lets OUTA go at 83 to 98 mV (ring_load in
+the same run), so the charge phase starts on the varactors' input-dependent foot, and with the
+window 21 mV lower than before the model's curve bowed more than the transistors' (6.6%). The
+same fit, recomputed from that run's fs records with V_start set to VSS, gives 3.5%: the model
+is that sensitive to where the ramp starts. The kept
+sizing lifts the window's foot by 24 mV (L = 3) and narrows it to 0.38 V (tap 9 of 21) so that
+its top stays where it was at 0 C: the model bench gives 7.3% INL and 3.6% agreement at fs and
+3.7% and 3.1% at tt, and the row at 0 C reads 7.5%. Both rows keep under a point of margin;
+the tuning span drops about 5% with the narrower window (122 kHz at tt, 376 kHz at ff_hot).
+
+At fs, 70 C and 1.62 V, a crossing that no row runs, linearity fails with every follower
+tried: 14.1% with the old one and 10.7% with the kept one. The curve flattens toward VIN = 0,
+and the trigger's rising trip sits 19 mV below VDDL there (st_dc at fs, 70 C, VDDL 0.34 V on
+the circuit of commit 26c5d61: V_M+ 321 mV, against 274 mV at ff_hot), so the ramp ends higher
+and the varactors spend the low end of the input range on their flat foot. Raising VCTRL by
+43 mV over the second trial (the four-copy trial) brought it to 11.5% and broke the row at 0 C (8.4%), so the
+follower cannot take it alone. It is listed in signoff/pending (linearity_fs_hot).
+
+Failures met while the tail was built:
+1. A start-up that sensed PG through a mirror copy against an NMOS copy of the pair latched at
+   several uA (17 uA at ff, 0 C, 1.98 V): the kick device held the pair's gate high, which held the sense node low. Fix: the
+   start-up became the three-device stack from PG to the pair's gate, which has no second state.
+2. With the pair's sources switched by EN at the foot of the resistor, the resistor's top floated
+   to 1.2 V while disabled, so at EN the pair's gate collapsed before the wide side conducted and
+   the loop crept out of its zero-current state for 40 us. VCTRL, pulled down by the follower
+   with no tail, fell 85 mV below its settled value and was still 33 mV low 60 us after EN
+   (follower_dc at tt). Fix: the header and the PG pull-down above.
+3. With the tail copies behind the header too, the precharged VCTRL fed back through them into
+   PG while disabled, 3.7 uA at tt. Fix: the copies sit on VDDH itself.
+
+### Window and ripple
+
+The window was first placed against varactor_cv's predicted INL at tt (VCTRL 0.98 to 1.37 V
+gave 13.6%, 0.94 to 1.33 V 10.3%, 0.92 to 1.32 V 9.0%). That prediction is pessimistic against
+the tuning bench, which now sets the window (above).
 
 OUTB follows SY, so varactor B's edge cancels only OUTA's reset; the ramp itself has no partner,
 and with OUTB connected the ripple is larger (14.5 against 6.5 mV pp in varactor_cv, 11 to 12 mV
-in ring_load). The mean shift of VCTRL stays under 1.3 mV.
+in ring_load, with the old follower). The mean shift of VCTRL stays under 1.3 mV.
 
 ## Body-bias generators
 
@@ -766,5 +849,10 @@ slow crossings repeat ss_cold's misses (mid and the PDBB still settling, V_M- at
 near 29 kHz), and the fast ones run the timing NMOS 1.5 to 2.2 times tt's current, as ff_hot does
 (the NDBB can only forward-bias). varactor_cv's predicted INL of 8.1 to 8.6% is pessimistic: the
 tuning bench with the passives against the transistors gives 5.4% and 3.6% with no reversal, so
-the linearity row holds there. No crossing is kept as a row; the misses are listed in
-signoff/pending under the rows they share with ss_cold.
+the linearity row holds there. None of these crossings is kept as a row; the misses are listed
+in signoff/pending under the rows they share with ss_cold.
+
+The crossings above run fast transistors hot only. The tuning bench at fast transistors and 0 C
+with VDDH at 1.98 V missed linearity (10.3%) and is now the row linearity_ff_cold, met since the
+follower's tail was changed; at fs, 70 C and 1.62 V it misses with every follower tried (10.7%
+with the kept one, listed as linearity_fs_hot). Both are in Follower and varactors.
