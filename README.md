@@ -35,45 +35,49 @@ charge is set by NMOS devices that the NDBB holds across corners.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit d159be6 on 2026-12-24 (1257 s on
+Every figure below is from the clean-clone `.ci/run` of commit f046615 on 2026-12-25 (2752 s on
 8 cores), which runs `signoff run` on signoff/core.toml and signoff/gridos.toml: **extracted**
 means the ring and both generators simulated from their drawn layout and the other blocks from
-their schematics; the model's records (`make model`) are from the circuit of commit 236153f,
-whose core, follower and varactors are unchanged since (only the level shifter's mirror changed,
-which the model's block benches do not include); the agreement and model INL rows are from the
-run itself. Both configurations end in SIGNOFF OPEN: everything that fails is
-listed, with its reason, in signoff/pending. "no value" means that the bench ran but its output
-could not be judged.
+their schematics; the model's records (`make model`) are from the circuit of commit a79ce6f, the
+same circuit; the agreement and model INL rows are from the run itself. Both configurations end
+in SIGNOFF OPEN: everything that fails is listed, with its reason, in signoff/pending. "no
+value" means that the bench ran but its output could not be judged.
 
 | row | limit | tt | ss_cold | ff_hot | sf | fs | state |
 |---|---|---|---|---|---|---|---|
-| function (swing at mid-scale) | >= 90% | 100% | no value (still drifting, about 176 kHz) | 100% | 100% | 100% | met at tt (function_tt); open at ss_cold |
-| mid-scale frequency, 27 C | | 620 kHz | ss: no value, drifting | ff: 819 kHz | 338 kHz | 830 kHz | process spread open: sf -45%, fs +34% against 30% |
-| mid-scale frequency, own conditions | | 620 kHz | 176 kHz in the model bench's run, still drifting | 1924 kHz | 338 kHz | 830 kHz | |
-| tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | open |
+| function (swing at mid-scale) | >= 90% | 100% | no value (still drifting, about 175 kHz) | 100% | 100% | 100% | met at tt (function_tt); open at ss_cold |
+| mid-scale frequency, 27 C | | 618 kHz | ss: no value, drifting | ff: 817 kHz | 337 kHz | 832 kHz | process spread open: sf -46%, fs +35% against 30% |
+| mid-scale frequency, own conditions | | 618 kHz | 175 kHz in the model bench's run, still drifting | 1928 kHz | 337 kHz | 832 kHz | |
+| tuning span | >= 200 kHz | 122 kHz | 25 kHz | 376 kHz | 42 kHz | 133 kHz | open |
 | reversals | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| linearity (INL) | <= 8% | 5.2% | 4.1% | 4.7% | 4.1% | 4.6% | met |
-| start-up | <= 200 us | fails | fails | 9.2 us | fails | fails | open: fails at four corners |
-| rail rejection (100 mV ripple) | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | met |
+| linearity (INL) | <= 8% | 4.8% | 4.9% | 3.9% | 4.4% | 5.2% | met |
+| linearity at ff, 0 C, VDDH 1.98 V, VDDL 0.35 V (own row) | <= 8% | | | 7.5% | | | met |
+| start-up | <= 200 us | fails | fails | 7.7 us | fails | fails | open: fails at four corners |
+| rail rejection (100 mV ripple) | <= 3% | 0.01% | 0.03% | 0.02% | 0.00% | 0.01% | met |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| power, enabled | <= 1 uW | 0.287 uW | | | | | met |
+| power, enabled | <= 1 uW | 0.301 uW | | | | | met |
 | power, disabled (own row) | <= 10 nW | 9.0 nW | | | | | met |
-| model against transistors | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.6% | met |
-| model INL, seven inputs (own row) | <= 8% | 4.1% | 4.3% | 3.3% | 3.0% | 7.1% | met |
+| model against transistors | <= 5% | 3.1% | 3.1% | 1.6% | 2.4% | 3.6% | met |
+| model INL, seven inputs (own row) | <= 8% | 3.7% | 3.1% | 2.5% | 3.2% | 7.3% | met |
 | level shifter alone, edge errors (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | trigger V_M- above VSS | >= 104 mV | 160 mV | 54 mV | 242 mV | 72 mV | 236 mV | open |
 | trigger V_M+ below VDDL | >= 104 mV | 87 mV | 58 mV | 75 mV | 106 mV | 44 mV | open |
 | NDBB hold of the timing current, 27 C | +/-5% | 0.0% | ss: +1.9% | ff: -0.2% | +2.0% | -3.4% | met |
 | NDBB settling (drawn cell) | <= 50 us | 256 us | 1335 us | 6 us | 20 us | 1244 us | open |
 | PDBB settling (drawn cell) | <= 50 us | 177 us | no value (drifting) | 0.2 us | 4437 us | 0.2 us | open |
-| core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | printed |
-| mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 47% | | | | | printed |
+| core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 29.8% | 14.4% | 12.6% | 13.5% | printed |
+| mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 28% | | | | | printed |
 
-Bench run times in the same run, the longest corner of each (minutes, 8 cores shared by every
-run): tuning 11.5 (ss_cold), ripple 8.7 (ss_cold), startup 7.5 (ff_hot), ls_edge 4.3 (ss_cold),
-power 3.7, railstep 3.3 (ss_cold), counter_flow 1.8, model 1.6 (ss_cold), mid 1.4 (ss_cold), and
-st_dc, ndbb_dc, pdbb_dc and the other counter benches under 0.2. The plan's 3 minutes a bench is
-not met (signoff/pending, bench_time).
+Linearity also misses at fs, 70 C, VDDH 1.62 V, VDDL 0.34 V, a crossing that no row runs (10.7%
+with this follower, signoff/pending, linearity_fs_hot).
+
+Bench run times in the same run, the longest corner of each (minutes, from each run folder's
+first and last file, 8 cores shared by every run): ripple 24.1 (ss_cold), tuning 22.5
+(ss_cold), startup 15.6 (ff_hot), ls_edge 9.1 (ss_cold), railstep 8.1 (ss_cold), power 7.9,
+model 4.0 (ss_cold), counter_flow 3.1, mid 3.1 (ss_cold), and st_dc, ndbb_dc, pdbb_dc and the
+other counter benches under 0.2. The project's budget of 3 minutes a bench is not met, and the whole run took
+2752 s against the 1257 s of the run before the follower's tail changed (signoff/pending,
+bench_time).
 
 The counter's clock-domain crossings (counter_cdc, its synthesised netlist checked by
 tb/cdc_check.py) give 3 crossings, all synchronised. The level shifter's own row (ls_edges, the

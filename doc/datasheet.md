@@ -56,26 +56,31 @@ resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, 0.36 V, low), sf and f
 
 ## Results at every corner
 
-**extracted**: the clean-clone `.ci/run` of commit d159be6 on 2026-12-24 (the ring and both
+**extracted**: the clean-clone `.ci/run` of commit f046615 on 2026-12-25 (the ring and both
 generators from their drawn layout, the other blocks from their schematics). **model**: `make
-model` on the circuit of commit 236153f, whose core, follower and varactors are unchanged since
-(only the level shifter's mirror changed, which the model's block benches do not include). Limits are the specification's; the project's own rows are marked.
+model` on the circuit of commit a79ce6f, the same circuit. Limits are the specification's; the
+project's own rows are marked.
 
 | figure | limit | tt | ss_cold | ff_hot | sf | fs | tag |
 |---|---|---|---|---|---|---|---|
-| mid-scale frequency, own conditions | | 620 kHz | 176 kHz, drifting | 1924 kHz | 338 kHz | 830 kHz | extracted |
-| mid-scale frequency, 27 C, nominal rails | | 620 kHz | ss: no value, drifting | ff: 819 kHz | 338 kHz | 830 kHz | extracted |
+| mid-scale frequency, own conditions | | 618 kHz | 175 kHz, drifting | 1928 kHz | 337 kHz | 832 kHz | extracted |
+| mid-scale frequency, 27 C, nominal rails | | 618 kHz | ss: no value, drifting | ff: 817 kHz | 337 kHz | 832 kHz | extracted |
 | output swing at mid-scale | >= 90% | 100% | not judged (drifting) | 100% | 100% | 100% | extracted |
-| tuning span | >= 200 kHz | 126 kHz | 26 kHz | 390 kHz | 44 kHz | 137 kHz | extracted |
-| reversals / INL | 0 / <= 8% | 0 / 5.2% | 0 / 4.1% | 0 / 4.7% | 0 / 4.1% | 0 / 4.6% | extracted |
-| start-up to within 3% | <= 200 us | fails | fails | 9.2 us | fails | fails | extracted |
-| frequency shift under 100 mV ripple | <= 3% | 0.20% | 0.25% | 0.00% | 0.02% | 0.09% | extracted |
+| tuning span | >= 200 kHz | 122 kHz | 25 kHz | 376 kHz | 42 kHz | 133 kHz | extracted |
+| reversals / INL | 0 / <= 8% | 0 / 4.8% | 0 / 4.9% | 0 / 3.9% | 0 / 4.4% | 0 / 5.2% | extracted |
+| INL at ff, 0 C, VDDH 1.98 V, VDDL 0.35 V (project row) | <= 8% | | | 7.5% | | | extracted |
+| start-up to within 3% | <= 200 us | fails | fails | 7.7 us | fails | fails | extracted |
+| frequency shift under 100 mV ripple | <= 3% | 0.01% | 0.03% | 0.02% | 0.00% | 0.01% | extracted |
 | edge errors under ripple | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 30.0% | 14.4% | 12.7% | 13.5% | extracted |
-| power, enabled, input end that draws more | <= 1 uW | 0.287 uW | | | | | extracted |
+| frequency shift for a 10 mV core-rail step (stretch) | <= 10% | 5.9% | 29.8% | 14.4% | 12.6% | 13.5% | extracted |
+| power, enabled, input end that draws more | <= 1 uW | 0.301 uW | | | | | extracted |
 | power, disabled (project row) | <= 10 nW | 9.0 nW | | | | | extracted |
-| model against transistors, mid-scale | <= 5% | 3.2% | 3.0% | 1.7% | 2.2% | 3.6% | model |
-| mismatch, sigma/mean of 20 fixed seeds (stretch) | <= 5% | 47% | | | | | extracted |
+| model against transistors, mid-scale | <= 5% | 3.1% | 3.1% | 1.6% | 2.4% | 3.6% | model |
+| mismatch, sigma/mean of 20 fixed seeds (stretch) | <= 5% | 28% | | | | | extracted |
+
+Linearity misses at fs, 70 C, VDDH 1.62 V and VDDL 0.34 V, a crossing that no row runs: 10.7%
+(tuning bench, extracted core, follower of commit a79ce6f). There the trigger's rising trip
+sits 19 mV below VDDL, and the window's low end falls on the varactors' flat foot.
 
 Start-up fails the 200 us limit at tt, ss_cold, sf and fs. The start-up bench ends 80 us after
 enable, when the converter is not yet within 3% of its settled copy at those corners, and at
@@ -104,19 +109,19 @@ that check; reset_n should be released synchronously to both clocks by the integ
 Start-up is measured from EN's rising edge, the converter starting disabled (VCTRL precharged,
 wells at rest), at both input ends, period by period against a copy started at its operating
 point in the same deck; the bench ends 80 us after enable. It meets 200 us only at ff_hot
-(9.2 us) and fails at tt, ss_cold, sf and fs (above). The bench runs at a 10 ns step,
+(7.7 us) and fails at tt, ss_cold, sf and fs (above). The bench runs at a 10 ns step,
 which reads start-up late: on the circuit of commit a55ebef, with the earlier shifter mirror,
 ff_hot gave 11.1 us at that step and 6.5 us with the step cut to 1 ns (`make stepcut
 STEPCUT_CORNER=ff_hot`, 2026-12-24, extracted).
 
 Under 100 mV pp of 20 MHz square ripple with 1 ns edges on VDDH the mid-scale frequency moves by
-0.25% at most and the output gives one edge per ring period at every corner: the core runs on
+0.03% at most and the output gives one edge per ring period at every corner: the core runs on
 VDDL alone, and the level shifter's VDDH Schmitt buffer has about 0.9 V of hysteresis
 (ls_edge, schematic, design notes: Level shifter). Driven alone with harder inputs than the ring
 gives it (a 59 ns pulse under the same ripple, a 50% clock, overlapping inputs), the shifter
 gives no edge error at any corner (row ls_edges, same run).
 
-The converter draws 0.287 uW from both rails at tt with VIN at the input end that draws more,
+The converter draws 0.301 uW from both rails at tt with VIN at the input end that draws more,
 and 9.0 nW disabled (EN low: the timing NMOS gated off, VCTRL held at its precharge, both
 generators parked at their no-bias rails).
 
@@ -184,7 +189,7 @@ process and mismatch each move f_mid by more than the whole span. The span is 17
 specification's 200 kHz, and the body bias holds the NMOS timing current within 3.4% of tt
 (ndbb_hold) but leaves the PMOS edges to spread (process_spread_pct in signoff/pending). A
 calibration at one known dose per die would take out the offset that process and mismatch
-leave; the slope also spreads (span 25 to 390 kHz over the corners), which needs a second
+leave; the slope also spreads (span 25 to 376 kHz over the corners), which needs a second
 point. Neither calibration is part of this IP.
 
 

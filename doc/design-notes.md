@@ -124,8 +124,8 @@ ratio, PS1 2/0.5 against NS1 6/0.5, which follows SY at every corner in the driv
 4 um2 of gate to SY beside the reset gate's 12, and the drawn ring keeps its 1925 um2.
 
 ### The trigger's falling trip (st_low_margin, attempt 4, not kept)
-A fourth sizing of the trigger aimed at V_M- at ss_cold and sf alone, with the topology kept, in a
-worktree of its own (2026-12-24; st_dc and ring_load through `signoff sim`, schematic and
+A fourth sizing of the trigger aimed at V_M- at ss_cold and sf alone, with the topology kept, on a
+copy of the tree (2026-12-24; st_dc and ring_load through `signoff sim`, schematic and
 extracted, mid with the extracted core). Sigma moves V_M- only weakly: P1 and P3 share a body, so
 the PMOS shift cancels at YP, while P2 sees the input at its gate and through YP, and about a third
 of a ratio's nUT ln reaches V_M-. A P3 fifteen times weaker (0.42/2) was predicted to give +28 mV
@@ -678,8 +678,8 @@ bound and the edges it sees inside the gate. tb/gridos_counter_reset_tb.sv check
 is unknown from reset on. flow/run.sh takes the RTL through the kit's stock OpenROAD flow on
 sky130hd and times the routed design at the slow and fast corners with a 5% derate.
 
-The counter's first cut was written by a helper in a worktree of its own; its trial runs and
-their logs did not survive the machine's restart, so its failures are not recorded here.
+The trial runs of the counter's first cut and their logs did not survive the machine's restart,
+so its failures are not recorded here.
 
 Slips that counter_sim does not catch, tried on a copy of rtl/ and tb/ (tb/run_bench.sh, 2026-12-24):
 the gate synchroniser's second stage dropped (gate_synced taken straight from gate) and the
@@ -810,7 +810,15 @@ The clean-clone `.ci/run` of commit d159be6 (2026-12-24, 1257 s, both configurat
 OPEN), after the level shifter's mirror went to 1:6, the model's start-up file was mended and the
 rows ls_edges and counter_cdc were added, gives the same open rows with the same figures to
 within 1 kHz of span, and start-up at ff_hot at 9.2 us (11.1 before); ls_edges and counter_cdc
-are met. README.md and the datasheet now quote that run.
+are met.
+
+The clean-clone `.ci/run` of commit f046615 (2026-12-25, 2752 s, both configurations SIGNOFF
+OPEN), after the follower's tail and window changed (Follower and varactors), gives INL 3.9 to
+5.2% at the five corners and 7.5% on the new row linearity_ff_cold, agreement 1.6 to 3.6%, the
+model's INL 2.5 to 7.3%, power 0.301 uW, start-up at ff_hot 7.7 us, a mismatch sigma/mean of
+28%, all five planted faults caught, and the tuning span about 5% lower (122 kHz at tt, 376 at
+ff_hot, 25 at ss_cold). The other open rows keep their figures. README.md and the datasheet
+quote that run.
 
 After three attempts these rows stay open with their best figures in signoff/pending:
 process_spread_pct (-44% at sf; no figure at ss, where mid still drifts when it stops), tuning_span (its span
