@@ -40,9 +40,12 @@ XMS SW EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 p
 * 46 mV from 1.62 to 1.98 V at ss, 0 C and broke linearity at 0 C.
 * enable: local inverter, header switch, and PG held at VSS while disabled, so the loop starts
 * from full current at EN instead of creeping out of its zero-current state (40 us)
+* inverter near minimum size: it switches once a reading and only leaks
 XIP ENB EN VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* header W = 1: well under a mV of drop at the branches' 34 nA
 XMH VDDB ENB VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PG hold: only discharges the mirror's gates, so minimum width
 XPD PG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * mirror at L = 8, for output resistance with 0.26 V of headroom at ss_cold
 XMR1 NL PG VDDB VDDH sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -41,13 +41,15 @@ simulated from its drawn layout.
      - Medium
      - The varactor is judged by the predicted INL of f(VIN); window moved off the saturating
        top of the onset.
-     - varactor_cv (predicted_inl_pct) and the tuning row. Open: predicted 9.0% at tt.
+     - The tuning row: 3.9 to 5.2% at the five corners and 7.5% at ff, 0 C, 1.98 V
+       (clean-clone run of f046615). varactor_cv's prediction was not rerun on this follower.
    * - DR4
      - VCTRL is not an AC ground.
      - Medium
      - 3.2 pF MIM decap; varactor B on the reset edge's complement.
-     - ring_load (vctrl_ripple_mv, vctrl_shift_mv). Open: 11 to 12 mV pp with a mean shift
-       under 1.3 mV; OUTB cancels only the reset edge of OUTA's sawtooth.
+     - ring_load (vctrl_ripple_mv, vctrl_shift_mv). Open: 7 to 11 mV pp with a mean shift
+       under 1.3 mV (model bench, clean-clone run of f046615); OUTB cancels only the reset edge
+       of OUTA's sawtooth.
    * - DR5
      - A single C and swing cannot give the model 5%.
      - High

@@ -68,8 +68,9 @@ value" means that the bench ran but its output could not be judged.
 | core-rail step, 10 mV (stretch) | <= 10% | 5.9% | 29.8% | 14.4% | 12.6% | 13.5% | printed |
 | mismatch, 20 fixed seeds (stretch) | sigma/mean <= 5% | 28% | | | | | printed |
 
-Linearity also misses at fs, 70 C, VDDH 1.62 V, VDDL 0.34 V, a crossing that no row runs (10.7%
-with this follower, signoff/pending, linearity_fs_hot).
+Linearity also misses at fs, 70 C, VDDH 1.62 V, VDDL 0.34 V, a crossing that no row runs (10.7%,
+tuning bench with the extracted core and the follower of commit a79ce6f; signoff/pending,
+linearity_fs_hot).
 
 Bench run times in the same run, the longest corner of each (minutes, from each run folder's
 first and last file, 8 cores shared by every run): ripple 24.1 (ss_cold), tuning 22.5

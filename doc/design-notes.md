@@ -241,9 +241,9 @@ transistor row it touches, but the model's own linearity row (model_linearity, s
 read 10.4% at fs against 8%, where it had read 7.1% before, and the planted varactor fault
 could no longer be judged. At fs the ring's reset lets OUTA go at 83 to 98 mV (ring_load in
 the same run), so the charge phase starts on the varactors' input-dependent foot, and with the
-window 21 mV lower than before the model's curve bowed more than the transistors' (6.6%). The
-same fit, recomputed from that run's fs records with V_start set to VSS, gives 3.5%: the model
-is that sensitive to where the ramp starts. The kept
+window 21 mV lower than before the model's curve bowed more than the transistors' (6.6%). A
+recomputation of the same fit outside the project's benches, from that run's fs records with
+V_start set to VSS, gave 3.5%: the model is that sensitive to where the ramp starts. The kept
 sizing lifts the window's foot by 24 mV (L = 3) and narrows it to 0.38 V (tap 9 of 21) so that
 its top stays where it was at 0 C: the model bench gives 7.3% INL and 3.6% agreement at fs and
 3.7% and 3.1% at tt, and the row at 0 C reads 7.5%. Both rows keep under a point of margin;
